@@ -1,0 +1,38 @@
+# cuplay: make (views), make test (pytest, views, sign-off, pending list)
+
+PYTHON ?= python3
+VENV := .venv
+PY := PYTHONPATH=src $(VENV)/bin/python
+SWEEP := tests/cases/primitives_sweep.yaml
+
+.PHONY: all venv views update-views signoff test clean
+
+all: views
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q ".[test]"
+	touch $@
+
+venv: $(VENV)/.installed
+
+views: venv
+	$(PY) -m cuplay.build $(SWEEP) --out build
+
+# committed SPICE and LEF views; sign-off's rebuilt check compares them with build/
+update-views: views
+	rm -f views/spice/*.spice views/lef/*.lef
+	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
+
+signoff: views
+	signoff run signoff/primitives.toml
+
+test: venv
+	$(PY) -m pytest -q
+	$(MAKE) views
+	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,333 @@
+=======================
+Design review of fc_ota
+=======================
+
+The folded-cascode OTA was reviewed against its plan before any cell was drawn.
+The review worked concrete cases with single ngspice operating points of lone
+devices, and every fix it asked for is already carried in the plan
+(architecture) and in the locked specification. We keep the findings here with
+the test or run that will show each fix holds, and with where that test stands.
+
+The library holds its first primitive cells (transistor, differential pair
+and guard ring). There is no OTA, no sizing and no OTA bench yet, and most
+covering tests are therefore not built. Each of them is held by a row of the
+pending list, which the table names. A finding is closed when its test passes
+and the row is removed.
+
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 28 7 28 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Co left out the input gate (0.20 to 0.23 pF for a W = 100 um, L = 1 um
+       lvt device) and the end capacitance of one long sense resistor
+       (0.106 pF). A transient at ss -40 C with 2.75 uA of tail slewed at
+       1.59 V/us where the formula gave 2.2 V/us, and the UGB at ff 125 C came
+       to about 2.9 MHz.
+     - serious
+     - Sizing computes Co and the slew load from the chosen sizes, with load,
+       bypass, wiring, resistor end and gate capacitance counted. The pair is
+       kept short (W/L 100 to 200 at L = 0.5 um) and each sense resistor is a
+       chain of short devices.
+     - ``step_large`` and ``loop_dm`` at every corner against the sizing
+       prediction. Held by ``cuplay:sizing:gmid``,
+       ``cuplay:bench:step_large`` and ``cuplay:bench:loop_dm``.
+     - Not built yet
+   * - 2
+     - Every bias current is V/R in ``res_xhigh_po``, whose temperature
+       coefficient ngspice drops (147.3 kOhm at -40, 27 and 125 C). On silicon
+       R is 1.18 of nominal at -40 C and 0.78 at 125 C, and sign-off cannot
+       see it.
+     - serious
+     - The resistor study runs every binding row at -40 and 125 C with the
+       coefficient applied, and the crossings run the sheet corners at the
+       temperature extremes. Case 1 of the second review makes the triode-MOS
+       reference the baseline.
+     - ``make rstudy`` and ``make crossings``. Held by ``cuplay:rstudy:*`` and
+       ``cuplay:crossing:*``.
+     - Not built yet
+   * - 3
+     - Rout at ff 125 C is near 70 MOhm rather than 300 MOhm (ro of 1.76 MOhm
+       for the lvt input device and 0.54 MOhm for a noise-sized sink), which
+       gives 58.5 dB with 50 MOhm sense resistors.
+     - serious
+     - Rs is sized from the extracted Rout at ``ff_125`` (70 to 100 MOhm per
+       side), and sinks and cascodes use long channels. The area row stays a
+       stretch row and is at risk.
+     - ``loop_dm`` gain at ``ff_125``. Held by ``cuplay:bench:loop_dm`` and
+       ``fc_ota:spec:gain`` (under ``fc_ota:*``).
+     - Not built yet
+   * - 4
+     - Tripling the tail could not fail the current row. The core current is
+       the sum of the sink currents, and with 0.3 uA of CMFB authority the
+       patched block stayed near 9.1 uA.
+     - serious
+     - The CMFB sets a large share of each sink (for example half, through a
+       mirror). Sizing records the predicted patched current per corner, and
+       one schematic run shows the row failing by value. A fault that still
+       passes stays in and is listed as a miss.
+     - Fault ``tail_widened`` against ``spec:idd``. Held by
+       ``cuplay:fault:tail_widened``.
+     - Not built yet
+   * - 5
+     - The operating-point table and the noise contributors were to come from
+       the sign-off run, where devices are renumbered and a device probe voids
+       the run.
+     - serious
+     - Both come from ``signoff sim`` with ``--schematic``. No deck that runs
+       on the extracted netlist probes a device.
+     - ``make datasheet``. Held by ``cuplay:fc_ota:op_table``,
+       ``cuplay:fc_ota:datasheet`` and ``cuplay:bench:noise``.
+     - Not built yet
+   * - 6
+     - A 10 % to 90 % measurement reads 1.99 V/us where the slewing slope is
+       1.59 V/us, because the edge couples through the input gates and the
+       output jumps first.
+     - minor
+     - ``sr_vus`` is the slope between 30 % and 70 % of the step on the slower
+       edge.
+     - ``step_large``. Held by ``cuplay:bench:step_large``.
+     - Not built yet
+   * - 7
+     - The ICMR network puts (Vsource + Vout)/2 on the pair. The source's
+       common mode overstates the range twice over, and the same network used
+       for the loop gain would halve the UGB.
+     - minor
+     - ``low_v`` and ``high_v`` are read at (v(inp) + v(inn))/2, and
+       ``loop_dm`` has a network of its own.
+     - ``icmr``. Held by ``cuplay:bench:icmr``.
+     - Not built yet
+   * - 8
+     - The ``va`` bench needs the compiled model, which the flow built after
+       sign-off.
+     - minor
+     - ``make signoff`` depends on ``make va``.
+     - CI on a clean clone. Held by ``cuplay:fc_ota:verilog_a`` and
+       ``cuplay:bench:va``.
+     - Not built yet
+   * - 9
+     - The power-up ratio cannot see a start-up device left on, or a dead
+       bias, when the DC solution has the same fault.
+     - minor
+     - The ``op`` bench prints ``startup_na``, bound by the binding row
+       ``startup_off``, and ``bias_ua``. Two test patches give a start-up that
+       never turns off and one that never fires. Case 2 of the second review
+       adds the pin this figure needs.
+     - ``op``, ``powerup`` and the two patches. Held by ``cuplay:bench:op``,
+       ``cuplay:bench:powerup`` and ``cuplay:fc_ota:netlist``.
+     - Not built yet
+   * - 10
+     - The crossings missed the slow-PMOS and slow-NMOS corners. The tail has
+       the least headroom at sf -40 C and 1.62 V (0.19 V with VCM from the
+       divider), and the resistor crossings named no temperature.
+     - minor
+     - The crossings add sf and fs at -40 C and 1.62 V, and run high R at
+       -40 C and low R at 125 C, with VCM from the internal divider.
+     - ``make crossings``. Held by ``cuplay:crossing:*``.
+     - Not built yet
+   * - 11
+     - The centroid and guard-ring checks could pass on an empty match, for
+       example an lvt pair that is not recognised, a group pattern that
+       matches no device, or a ring search that reports nothing when the ring
+       is missing.
+     - minor
+     - A check fails when a declared group's device count or type differs
+       from its declaration, and when a declared ring is not found.
+     - The centroid and ring check tests (an empty group, an lvt group, a
+       missing ring), which come with the checks. Held by
+       ``cuplay:check:centroid`` and ``cuplay:check:guard_ring``.
+     - Not built yet
+   * - 12
+     - The generators refused short channels only. L = 25 um passes DRC and
+       LVS, and then every ngspice run stops with "could not find a valid
+       modelname" because the L bins end at 20.2 um. The YAML also held a
+       second copy of the limits.
+     - minor
+     - L and W per finger are checked against the model bins. The generators
+       refuse an L over 20 um or under the device minimum and a width off the
+       5 nm grid, naming the field. A longer device is a series stack, and
+       sizing reads its limits from the locked file.
+     - Generator parameter tests in ``tests/test_params.py`` (the
+       ``test_refuses_`` functions). The limits side is held by
+       ``cuplay:sizing:gmid``.
+     - Generator side covered. Sizing not built yet
+   * - 13
+     - The sinks set the noise at 100 kHz. One W = 2 um, L = 4 um sink gave
+       61 nV/rtHz at its gate, about 81 nV/rtHz at the input from the two,
+       while the pair gives 26 nV/rtHz.
+     - minor
+     - The sinks are sized for noise at their real Vds, with their area and
+       gate capacitance counted.
+     - ``noise`` with its ranked contributor list (a stretch row). Held by
+       ``cuplay:bench:noise`` and ``cuplay:sizing:gmid``.
+     - Not built yet
+   * - 14
+     - The lvt pair's gm/ID at fs 125 C is 13.9 (W = 100 um, L = 0.5 um,
+       1.8 uA) rather than 16 to 17, because the fast PMOS conducts at 0.02 V
+       of source-gate voltage. The UGB floor at ``fs_125`` then needs about
+       3.6 uA of tail, which leaves a narrow window under the current row.
+     - serious
+     - The tail is made slightly PTAT (1.15 to 1.3 from -40 to 125 C) with
+       under 5 % process spread, Co is held near 1.25 pF, and the sizing
+       report shows the window at ``fs_125`` and ``ff_125``. Case 1 of the
+       second review shows that a resistor-set tail closes this window on
+       silicon.
+     - The sizing budget at every corner and ``loop_dm`` at ``fs_125``. Held
+       by ``cuplay:sizing:gmid`` and ``cuplay:bench:loop_dm``.
+     - Not built yet
+
+
+Second review
+=============
+
+A second review of the plan raised two more cases. Both held for the plan as
+written, and both are answered by a design rule that the OTA netlist and its
+benches must follow once they are built.
+
+Case 1. Resistor-set currents on silicon
+-----------------------------------------
+
+The claim is that no mix of the planned resistor-based currents can meet the
+bandwidth row in ngspice and the 10 uA row on silicon at 125 C at the same
+time. We count it as serious.
+
+ngspice sees ``res_xhigh_po`` without its temperature coefficient, while the
+MOS models carry theirs. We checked both with one deck,
+``tests/cases/resistor_temperature.sp``, run from the project root as follows.
+
+.. code-block:: sh
+
+   sed "s#PDK_ROOT#$PDK_ROOT#" tests/cases/resistor_temperature.sp | ngspice -b
+
+The deck holds one kit resistor (``sky130_fd_pr__res_xhigh_po_0p35``,
+L = 20 um, 0.1 V across it), a plain resistor with the kit's coefficients
+(tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2, tnom = 25 C) to show what silicon does,
+and an ``nfet_01v8`` in triode (W = 1 um, L = 8 um, Vgs = 1.8 V,
+Vds = 50 mV). All three are at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Element
+     - -40 C
+     - 27 C
+     - 125 C
+   * - ``res_xhigh_po`` in ngspice (kOhm)
+     - 147.30
+     - 147.31
+     - 147.27
+   * - Plain resistor with the kit's coefficients, relative to 27 C
+     - 1.178
+     - 1
+     - 0.784
+   * - Triode ``nfet_01v8`` in ngspice (kOhm)
+     - 22.1
+     - 31.6
+     - 47.2
+
+The kit resistor moves by less than 0.03 % over the range, while the triode
+MOS device moves from 0.70 to 1.49 of its 27 C value. Any current of the form
+V/R therefore has the right temperature dependence in ngspice except for R
+itself. Each part of such a tail rises at least as fast as 1/R when R falls
+(a beta multiplier goes as 1/R in weak inversion and as 1/R squared in
+strong inversion).
+
+At ``fs_125`` the bandwidth row needs at least 3.6 uA of tail in ngspice
+(architecture, section Budgets). On silicon at 125 C the same design carries
+at least 3.6/0.784 = 4.6 uA. The sinks take twice that, 9.2 uA, and with
+1.2 uA of overhead the block draws 10.4 uA against the 10 uA row. Put the
+other way, the hot tail in ngspice would have to be at least 3.6 uA and at
+most (10 - 1.2)/2 x 0.784 = 3.45 uA. The cold end fails too. A tail at the
+3.1 uA slew floor in ngspice falls to 3.1/1.178 = 2.6 uA at -40 C on silicon,
+which slews the 1.4 pF slew load at 1.9 V/us against the 2 V/us row. The
+resistor study (finding 2) would have shown the same misses after sizing, but
+the arithmetic settles it before.
+
+The bias therefore follows these rules.
+
+* No current in the OTA is set by the absolute value of a ``res_xhigh_po``
+  device. The degeneration of the beta multiplier is a triode MOS device, and
+  so is the resistor of the Vgs/R branch if that branch is kept.
+* Resistors stay only where a ratio of matched resistors sets a voltage (the
+  CMFB sense pair and the VCM divider). Their absolute value still enters the
+  gain and the divider current, which the resistor study covers.
+* Before a sizing is accepted, the sizing report gives the tail at every
+  corner twice, once with resistors flat as ngspice sees them and once with
+  the kit's coefficient applied. Both columns must lie inside the tail window
+  of architecture, section Budgets. With a triode-MOS reference the two
+  columns agree, which also shows that no resistor was left in a current path.
+
+Because the MOS models carry mobility and threshold over temperature, a
+triode-MOS reference is judged by sign-off much as it will behave on silicon,
+and its process spread shows up across the 15 corners. Whether it meets the
+window's spread is not known yet, and the sizing step has to show it. Until
+the bias is built, the case stays on the pending list under
+``cuplay:sizing:gmid`` and ``cuplay:rstudy:*``.
+
+Case 2. Access inside the extracted block
+-----------------------------------------
+
+The claim is that two binding rows need access inside the extracted block,
+and that the pin list gives none. We count it as serious, because both rows
+would fail to measure rather than fail by value.
+
+Sign-off runs every bench on the extracted netlist. We read its help on the
+specification (``signoff help spec``, the part on decks). It allows inner nets
+to be probed as voltages, written as in the schematic (``v(xdut.x1.n)``).
+A device probe such as ``@m...[gm]`` needs ``--schematic``, because devices
+are renumbered in extraction. Sign-off also drops the deck's copy of the
+cells, and a deck therefore cannot place an element inside the block.
+
+A voltage probe is therefore all a bench has inside the block, and neither row
+can be measured with one. ``cmfb_pm`` (``loop_cm.pm_deg``) needs a Tian probe
+in series with the output of the CMFB amplifier, which is an inner net that
+no deck can break. ``startup_off`` (``op.startup_na``) needs the current of
+the start-up branch alone, while the VDD source shows only the total. The
+case held for the plan, whose pin table (architecture, section Circuit) has
+neither access.
+
+The OTA's pin table gains three pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - CMFB_OUT
+     - output
+     - Output of the CMFB amplifier. Tie to CMFB_IN.
+   * - CMFB_IN
+     - input
+     - Control input of the sink mirror. Tie to CMFB_OUT.
+   * - VDD_START
+     - supply
+     - Supply of the bias start-up branch alone. Tie to VDD.
+
+Inside the block the two CMFB pins are separate nets, and the start-up branch
+draws only from VDD_START. The pin table must tell users to tie all three,
+because an open CMFB pair leaves the common-mode loop open and an open
+VDD_START leaves a bias that need not start. The benches tie them through
+0 V sources. ``loop_cm`` puts its Tian probe between CMFB_OUT and CMFB_IN, and
+``op`` reads ``startup_na`` from the source that feeds VDD_START. ``idd_ua``
+is the current drawn through VDD and VDD_START together, which keeps the
+whole block in the supply row. The pins are ports of the schematic as well
+and LVS compares them. The symbol and the LEF carry them, and the Verilog-A
+model keeps the same port list.
+
+Note that ``bias_ua``, which the ``op`` bench also prints, meets the same
+obstacle and is not given by these pins. It gates no row. Until the netlist is
+built, the case stays on the pending list under ``cuplay:fc_ota:netlist``,
+``cuplay:bench:loop_cm`` and ``cuplay:bench:op``.

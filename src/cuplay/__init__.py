@@ -1,0 +1,1 @@
+"""Parameterised SKY130 layout primitives and the analog blocks built from them."""

@@ -1,0 +1,128 @@
+"""Typed parameter sets of the primitives. A set the kit cannot build is refused here."""
+
+import re
+from typing import Literal
+
+from pydantic import BaseModel, ConfigDict, field_validator, model_validator
+
+from . import tech
+
+MosName = Literal["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"]
+RingKind = Literal["none", "ptap", "ntap"]
+
+
+class Params(BaseModel):
+    model_config = ConfigDict(extra="forbid", frozen=True)
+
+    name: str
+
+    @field_validator("name")
+    @classmethod
+    def _name(cls, value):
+        if not re.fullmatch(r"[a-z][a-z0-9_]{0,63}", value):
+            raise ValueError(f"name {value!r}: lower-case letters, digits and '_', starting with a letter")
+        return value
+
+
+def _grid(field, value):
+    if not tech.on_grid(value):
+        raise ValueError(f"{field} = {value} um is off the {tech.GRID_NM} nm grid")
+    return value
+
+
+class MosParams(Params):
+    device: MosName
+    w: float
+    l: float
+    fingers: int
+    dummies: int = 1
+    ring: RingKind = "none"
+
+    @field_validator("w")
+    @classmethod
+    def _w(cls, value):
+        return _grid("w", value)
+
+    @field_validator("l")
+    @classmethod
+    def _l(cls, value):
+        return _grid("l", value)
+
+    @field_validator("dummies")
+    @classmethod
+    def _dummies(cls, value):
+        if not 0 <= value <= 4:
+            raise ValueError(f"dummies = {value}: from 0 to 4 at each row end")
+        return value
+
+    @model_validator(mode="after")
+    def _device_bounds(self):
+        device = tech.MOS[self.device]
+        if not device.l_min_um <= self.l <= device.l_max_um:
+            raise ValueError(f"l = {self.l} um: {self.device} takes {device.l_min_um} to "
+                             f"{device.l_max_um} um (model bins)")
+        if not device.w_min_um <= self.w <= device.w_max_um:
+            raise ValueError(f"w = {self.w} um per finger: {self.device} takes {device.w_min_um} to "
+                             f"{device.w_max_um} um (model bins)")
+        body = "ptap" if device.polarity == "n" else "ntap"
+        if self.ring not in ("none", body):
+            raise ValueError(f"ring = {self.ring}: the body of {self.device} is contacted by {body}")
+        return self
+
+
+class TransistorParams(MosParams):
+    multiplier: int = 1
+
+    @field_validator("fingers")
+    @classmethod
+    def _fingers(cls, value):
+        if not 1 <= value <= 64:
+            raise ValueError(f"fingers = {value}: from 1 to 64")
+        return value
+
+    @field_validator("multiplier")
+    @classmethod
+    def _multiplier(cls, value):
+        if not 1 <= value <= 8:
+            raise ValueError(f"multiplier = {value}: from 1 to 8")
+        return value
+
+
+class DiffPairParams(MosParams):
+    pattern: Literal["common_centroid", "interdigitated"]
+
+    @field_validator("fingers")
+    @classmethod
+    def _fingers(cls, value):
+        if not 1 <= value <= 32:
+            raise ValueError(f"fingers = {value} per device: from 1 to 32")
+        return value
+
+    @model_validator(mode="after")
+    def _matched(self):
+        if self.dummies < 1:
+            raise ValueError("dummies = 0: a matched group needs a dummy at each row end")
+        if self.pattern == "common_centroid" and self.fingers % 2:
+            raise ValueError(f"fingers = {self.fingers}: common_centroid needs an even count per device")
+        return self
+
+
+class GuardRingParams(Params):
+    """A second ring around another cell of the sweep, on a net of its own."""
+    kind: Literal["ptap", "ntap"]
+    around: str
+    net: str = "GR"
+
+    @field_validator("net")
+    @classmethod
+    def _net(cls, value):
+        if not re.fullmatch(r"[A-Z][A-Z0-9_]*", value):
+            raise ValueError(f"net {value!r}: upper-case letters, digits and '_'")
+        return value
+
+
+GENERATORS = {
+    "transistor": TransistorParams,
+    "diff_pair": DiffPairParams,
+    "guard_ring": GuardRingParams,
+}

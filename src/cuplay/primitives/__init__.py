@@ -1,0 +1,131 @@
+"""Primitive generators: each takes its parameter set and returns a drawn Cell."""
+
+from .. import tech
+from ..layout import Cell, floor_grid, grow
+from ..params import DiffPairParams, GuardRingParams, TransistorParams
+from .mos import ROW_REACH, RowSpec, draw_row
+from .ring import TAP, draw_ring
+
+INTERIOR_MARGIN = 400   # device wiring to the inner edge of its ring
+ROW_SPACE = 400
+NWELL_MARGIN = 200      # diff/tap.8 and diff/tap.10 ask 180
+WRAP_MARGIN = 600       # n-well to n-diffusion 340 (diff/tap.9), to p-tap 130 (diff/tap.11)
+
+
+def _body(cell, device, ring, row_gaps=()):
+    """Body contact: a ring, or with ring = "none" a tap strip under every row. The strips
+    are joined in met1 on the left, because each must reach its row within 15 um (LU.2)."""
+    mos = tech.MOS[device]
+    inner = grow(cell.bbox(), INTERIOR_MARGIN)
+    kind = "ptap" if mos.polarity == "n" else "ntap"
+    if ring != "none":
+        draw_ring(cell, inner, kind, "B")
+    else:
+        draw_ring(cell, inner, kind, "B", ("bottom",))
+        lanes = [inner[1] - TAP // 2]
+        for mid in row_gaps:
+            draw_ring(cell, (inner[0], mid + TAP // 2, inner[2], mid + TAP), kind, "B", ("bottom",),
+                      label=False, met1_to=inner[0])
+            lanes.append(mid)
+        if row_gaps:
+            x = inner[0] - TAP
+            cell.rect("met1", x + 60, lanes[0] - 145, x + 350, lanes[-1] + 145)
+    if mos.polarity == "p":
+        cell.rect("nwell", *grow(cell.bbox(["diff", "tap"]), NWELL_MARGIN))
+
+
+def transistor(p: TransistorParams) -> Cell:
+    cell = Cell(p.name, ports=["D", "G", "S", "B"])
+    w, l = tech.to_nm(p.w), tech.to_nm(p.l)
+    spec = RowSpec(gates=["A"] * p.fingers, drain={"A": "D"}, gate={"A": "G"},
+                   gate_side={"A": "top"}, drain_track={"A": 0}, dummies=p.dummies)
+    pitch = w + 2 * ROW_REACH + ROW_SPACE
+    rows = [draw_row(cell, p.device, w, l, spec, y0=r * pitch) for r in range(p.multiplier)]
+    gaps = [floor_grid((r * pitch + w + (r + 1) * pitch) // 2) for r in range(p.multiplier - 1)]
+    if p.multiplier == 1:
+        cell.pin("D", "met2", rows[0]["buses"]["D"])
+        cell.pin("S", "met2", rows[0]["buses"]["S"])
+        cell.pin("G", "met1", rows[0]["pads"]["G"])
+    else:
+        _straps(cell, rows)
+    _body(cell, p.device, p.ring, gaps)
+    cell.move_to_origin()
+    return cell
+
+
+def _straps(cell, rows):
+    """Join the rows: met3 straps on the right for D and S, a met1 strap for G."""
+    x_end = rows[0]["x_end"]
+    for net, x0 in (("D", x_end + 700), ("S", x_end + 1400)):
+        centre = x0 + 165
+        ys = []
+        for row in rows:
+            bus = row["buses"][net]
+            yc = (bus[1] + bus[3]) // 2
+            cell.rect("met2", bus[0], bus[1], centre + 185, bus[3])
+            cell.rect("via2", centre - 100, yc - 100, centre + 100, yc + 100)
+            ys.append(yc)
+        strap = cell.rect("met3", x0, min(ys) - 185, x0 + 330, max(ys) + 185)
+        cell.pin(net, "met3", strap)
+    pads = [row["pads"]["G"] for row in rows]
+    strap = cell.rect("met1", pads[0][0], min(p[1] for p in pads), pads[0][2], max(p[3] for p in pads))
+    cell.pin("G", "met1", strap)
+
+
+def pair_pattern(fingers, pattern):
+    if pattern == "common_centroid":
+        return list("ABBA" * (fingers // 2))
+    if fingers % 2 == 0:
+        return list("AABB" * (fingers // 2))
+    return list("A" + "BBAA" * (fingers // 2) + "B")
+
+
+def diff_pair(p: DiffPairParams) -> Cell:
+    cell = Cell(p.name, ports=["DA", "DB", "GA", "GB", "S", "B"])
+    spec = RowSpec(gates=pair_pattern(p.fingers, p.pattern),
+                   drain={"A": "DA", "B": "DB"}, gate={"A": "GA", "B": "GB"},
+                   gate_side={"A": "top", "B": "bottom"}, drain_track={"A": 0, "B": 1},
+                   dummies=p.dummies)
+    row = draw_row(cell, p.device, tech.to_nm(p.w), tech.to_nm(p.l), spec)
+    for net in ("DA", "DB", "S"):
+        cell.pin(net, "met2", row["buses"][net])
+    for net in ("GA", "GB"):
+        cell.pin(net, "met1", row["pads"][net])
+    _body(cell, p.device, p.ring)
+    cell.move_to_origin()
+    return cell
+
+
+def guard_ring(p: GuardRingParams, inner: Cell) -> Cell:
+    """Wrap a drawn cell in a ring of its own net: an n-tap ring in an n-well band around
+    n-channel devices, or a p-tap ring around an n-well."""
+    polarities = {d.model.split("__")[-1][0] for d in inner.devices}
+    wanted = "n" if p.kind == "ntap" else "p"
+    if polarities != {wanted}:
+        raise ValueError(f"kind = {p.kind}: an extra {p.kind} ring goes around {wanted}-channel cells only")
+    if p.net in inner.ports:
+        raise ValueError(f"net = {p.net}: already a port of {inner.name}")
+    cell = Cell(p.name, ports=inner.ports + [p.net])
+    for layer, boxes in inner.shapes.items():
+        for box in boxes:
+            cell.rect(layer, *box)
+    for pin in inner.pins:
+        cell.pin(pin.net, pin.layer, pin.rect, pin.use)
+    cell.devices = list(inner.devices)
+    x0, y0, x1, y1 = draw_ring(cell, grow(inner.bbox(), WRAP_MARGIN), p.kind, p.net)
+    if p.kind == "ntap":
+        # an n-well band around the tap; the inside stays p-substrate
+        margin = 215
+        cell.rect("nwell", x0 - margin, y0 - margin, x1 + margin, y0 + TAP + margin)
+        cell.rect("nwell", x0 - margin, y1 - TAP - margin, x1 + margin, y1 + margin)
+        cell.rect("nwell", x0 - margin, y0 - margin, x0 + TAP + margin, y1 + margin)
+        cell.rect("nwell", x1 - TAP - margin, y0 - margin, x1 + margin, y1 + margin)
+    cell.move_to_origin()
+    return cell
+
+
+GENERATORS = {
+    "transistor": transistor,
+    "diff_pair": diff_pair,
+    "guard_ring": guard_ring,
+}

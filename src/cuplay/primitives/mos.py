@@ -1,0 +1,208 @@
+"""MOS rows: fingers sharing one diffusion, with dummies, gate bars and met2 buses."""
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..layout import Device, contact_row, grow
+
+CUT = 170                 # licon and mcon
+STRIP = 290               # source/drain strip: licon plus 60 to each gate (licon.11 is 55)
+CUT_PITCH_DIFF = 340      # licon.2
+CUT_PITCH_MCON = 360      # ct.2
+LI_END = 100              # li past the last licon (li.5 asks 80)
+MET1_STRIP = 260          # via1 needs 55 each side (via.4a)
+
+# Distances outward from the diffusion edge, as (near, far).
+DUMMY_BAR = (155, 485)
+DUMMY_CUT = (235, 405)    # poly contact 235 from p-diffusion (licon.9 + psdm.5a)
+GATE_BAR = (535, 865)   # licon.8a: 80 above and below the cut
+GATE_CUT = (615, 785)
+TRACKS = (1250, 1850)     # met2 bus centres
+BUS_HALF = 150
+ROW_REACH = 2000          # outermost met2 from the diffusion edge
+GATE_PAD_GAP = 330        # diffusion edge to the gate pad's mcon
+ENDCAP = 130              # poly.8
+
+
+@dataclass
+class RowSpec:
+    """Gate labels in drawing order and the nets each label uses."""
+    gates: list           # e.g. ["A", "B", "B", "A"]
+    drain: dict           # label -> drain net
+    gate: dict            # label -> gate net
+    gate_side: dict       # label -> "top" or "bottom"
+    drain_track: dict     # label -> index into TRACKS (top side)
+    source: str = "S"
+    body: str = "B"
+    dummies: int = 1
+
+
+def strip_kinds(gates):
+    """Net label of every strip between and beside the gates: "S" or a drain label.
+
+    Strips alternate source and drain. A drain strip may only sit between fingers of one
+    device, so the phase is chosen to put every change of device on a source strip."""
+    count = len(gates) + 1
+    for phase in (0, 1):
+        kinds = []
+        for k in range(count):
+            if (k + phase) % 2 == 0:
+                kinds.append("S")
+                continue
+            neighbours = {gates[i] for i in (k - 1, k) if 0 <= i < len(gates)}
+            if len(neighbours) != 1:
+                break
+            kinds.append(neighbours.pop())
+        else:
+            return kinds
+    raise ValueError(f"gate order {''.join(gates)} cannot share one diffusion")
+
+
+def out(side, y0, w, span):
+    near, far = span
+    if side == "top":
+        return y0 + w + near, y0 + w + far
+    return y0 - far, y0 - near
+
+
+def draw_row(cell, device, w, l, spec, y0=0):
+    """Draw one row with its lower diffusion edge at y0; return bus and pad rectangles."""
+    mos = tech.MOS[device]
+    nd = spec.dummies
+    main = len(spec.gates)
+    labels = ["dummy"] * nd + list(spec.gates) + ["dummy"] * nd
+    pitch = l + STRIP
+    x_end = len(labels) * pitch + STRIP
+    kinds = strip_kinds(spec.gates)
+
+    # strip nets: dummies take the net of the row end they sit at
+    strip_net = []
+    for k in range(len(labels) + 1):
+        j = min(max(k - nd, 0), main)
+        kind = kinds[j]
+        strip_net.append(spec.source if kind == "S" else spec.drain[kind])
+
+    def gate_x(g):
+        return g * pitch + STRIP
+
+    def strip_centre(k):
+        return k * pitch + STRIP // 2
+
+    cell.rect("diff", 0, y0, x_end, y0 + w)
+    cell.rect("nsdm" if mos.polarity == "n" else "psdm", *grow((0, y0, x_end, y0 + w), 125))
+    if mos.lvt:
+        cell.rect("lvtn", *grow((0, y0, x_end, y0 + w), 180))
+
+    poly_cuts = {"top": [], "bottom": []}
+    buses = {}
+    pads = {}
+
+    # gate bars, one per label, on its own side
+    for label in sorted(set(spec.gates)):
+        side = spec.gate_side[label]
+        fingers = [nd + i for i, g in enumerate(spec.gates) if g == label]
+        bar_x0 = gate_x(fingers[0]) - 70
+        bar_x1 = gate_x(fingers[-1]) + l + 70
+        bar_y = out(side, y0, w, GATE_BAR)
+        cell.rect("poly", bar_x0, bar_y[0], bar_x1, bar_y[1])
+        cut_y = out(side, y0, w, GATE_CUT)
+        xs = contact_row(bar_x0 + 50, bar_x1 - 50, CUT, CUT)
+        for x in xs:
+            cell.rect("licon", x, cut_y[0], x + CUT, cut_y[1])
+            poly_cuts[side].append((x, cut_y[0], x + CUT, cut_y[1]))
+        for g in fingers:
+            if side == "top":
+                cell.rect("poly", gate_x(g), y0 - ENDCAP, gate_x(g) + l, y0 + w + GATE_BAR[0])
+            else:
+                cell.rect("poly", gate_x(g), y0 - GATE_BAR[0], gate_x(g) + l, y0 + w + ENDCAP)
+        # li bar out to a met1 pad beyond the row end
+        if side == "top":
+            pad_x = -GATE_PAD_GAP - CUT
+            li = (pad_x, cut_y[0], xs[-1] + CUT + 80, cut_y[1])
+        else:
+            pad_x = x_end + GATE_PAD_GAP
+            li = (xs[0] - 80, cut_y[0], pad_x + CUT, cut_y[1])
+        cell.rect("li1", *li)
+        cell.rect("mcon", pad_x, cut_y[0], pad_x + CUT, cut_y[1])
+        pads[spec.gate[label]] = cell.rect("met1", pad_x - 75, cut_y[0] - 75, pad_x + CUT + 75, cut_y[1] + 75)
+
+    # dummies: left ones tied on the bottom side, right ones on the top side
+    tie_side = {}
+    if nd:
+        for side, first, last, inner_strip, outer_strip in (
+                ("bottom", 0, nd - 1, nd, 0),
+                ("top", nd + main, nd + main + nd - 1, nd + main, len(labels))):
+            x0 = gate_x(first)
+            x1 = gate_x(last) + l
+            if x1 - x0 < CUT + 100:
+                if side == "bottom":
+                    x0 = x1 - (CUT + 100)
+                else:
+                    x1 = x0 + CUT + 100
+            for g in range(first, last + 1):
+                if side == "bottom":
+                    cell.rect("poly", gate_x(g), y0 - DUMMY_BAR[0], gate_x(g) + l, y0 + w + ENDCAP)
+                else:
+                    cell.rect("poly", gate_x(g), y0 - ENDCAP, gate_x(g) + l, y0 + w + DUMMY_BAR[0])
+            bar_y = out(side, y0, w, DUMMY_BAR)
+            cell.rect("poly", x0, bar_y[0], x1, bar_y[1])
+            cut_y = out(side, y0, w, DUMMY_CUT)
+            cx = x0 + 50 if side == "bottom" else x1 - 50 - CUT
+            cell.rect("licon", cx, cut_y[0], cx + CUT, cut_y[1])
+            poly_cuts[side].append((cx, cut_y[0], cx + CUT, cut_y[1]))
+            lo, hi = sorted((inner_strip, outer_strip))
+            cell.rect("li1", strip_centre(lo) - 85, cut_y[0], strip_centre(hi) + 85, cut_y[1])
+            for k in range(lo, hi + 1):
+                tie_side[k] = side
+            tied = strip_net[inner_strip]
+            for g in range(first, last + 1):
+                cell.devices.append(Device(mos.model, tied, tied, tied, spec.body, w, l, dummy=True))
+
+    for side, cuts in poly_cuts.items():
+        if cuts:
+            box = (min(c[0] for c in cuts), min(c[1] for c in cuts),
+                   max(c[2] for c in cuts), max(c[3] for c in cuts))
+            cell.rect("npc", *grow(box, 100))
+
+    # source and drain strips
+    cut_ys = contact_row(y0 + 60, y0 + w - 60, CUT, CUT_PITCH_DIFF - CUT)
+    vias = {}
+    for k in range(len(labels) + 1):
+        c = strip_centre(k)
+        for y in cut_ys:
+            cell.rect("licon", c - 85, y, c + 85, y + CUT)
+        li_y0 = cut_ys[0] - LI_END
+        li_y1 = cut_ys[-1] + CUT + LI_END
+        mcon_ys = contact_row(li_y0, li_y1, CUT, CUT_PITCH_MCON - CUT)
+        if k in tie_side:
+            tie = out(tie_side[k], y0, w, DUMMY_CUT)
+            li_y0 = min(li_y0, tie[0])
+            li_y1 = max(li_y1, tie[1])
+        cell.rect("li1", c - 85, li_y0, c + 85, li_y1)
+        if k < nd or k > nd + main:
+            continue
+        kind = kinds[k - nd]
+        if kind == "S":
+            yc = y0 - TRACKS[0]
+        else:
+            yc = y0 + w + TRACKS[spec.drain_track[kind]]
+        for y in mcon_ys:
+            cell.rect("mcon", c - 85, y, c + 85, y + CUT)
+        m_lo = min(mcon_ys[0] - 60, yc - 75 - 85)
+        m_hi = max(mcon_ys[-1] + CUT + 60, yc + 75 + 85)
+        cell.rect("met1", c - MET1_STRIP // 2, m_lo, c + MET1_STRIP // 2, m_hi)
+        cell.rect("via1", c - 75, yc - 75, c + 75, yc + 75)
+        vias.setdefault(strip_net[k], []).append((c, yc))
+
+    for net, points in vias.items():
+        xs = [p[0] for p in points]
+        yc = points[0][1]
+        buses[net] = cell.rect("met2", min(xs) - 160, yc - BUS_HALF, max(xs) + 160, yc + BUS_HALF)
+
+    # main devices, one per finger
+    for i, label in enumerate(spec.gates):
+        left, right = strip_net[nd + i], strip_net[nd + i + 1]
+        drain = left if left != spec.source else right
+        cell.devices.append(Device(mos.model, drain, spec.gate[label], spec.source, spec.body, w, l))
+
+    return {"x_end": x_end, "buses": buses, "pads": pads}

@@ -1,0 +1,161 @@
+# Parameter sweep over the primitive generators; every cell is signed off in signoff/primitives.toml
+cells:
+  - generator: transistor
+    name: nfet_w1_l0p15_f1
+    device: nfet_01v8
+    w: 1.0
+    l: 0.15
+    fingers: 1
+    multiplier: 1
+    dummies: 0
+    ring: none
+  - generator: transistor
+    name: nfet_w2_l0p5_f4
+    device: nfet_01v8
+    w: 2.0
+    l: 0.5
+    fingers: 4
+    multiplier: 1
+    dummies: 1
+    ring: ptap
+  - generator: transistor
+    name: nfet_w0p42_l1_f8_m2
+    device: nfet_01v8
+    w: 0.42
+    l: 1.0
+    fingers: 8
+    multiplier: 2
+    dummies: 2
+    ring: ptap
+  - generator: transistor
+    name: nfet_w5_l4_f2_m4
+    device: nfet_01v8
+    w: 5.0
+    l: 4.0
+    fingers: 2
+    multiplier: 4
+    dummies: 1
+    ring: none
+  - generator: transistor
+    name: nfet_w1_l20_f1
+    device: nfet_01v8
+    w: 1.0
+    l: 20.0
+    fingers: 1
+    multiplier: 1
+    dummies: 1
+    ring: ptap
+  - generator: transistor
+    name: pfet_w1_l0p15_f3
+    device: pfet_01v8
+    w: 1.0
+    l: 0.15
+    fingers: 3
+    multiplier: 1
+    dummies: 1
+    ring: none
+  - generator: transistor
+    name: pfet_w4_l1_f6_m2
+    device: pfet_01v8
+    w: 4.0
+    l: 1.0
+    fingers: 6
+    multiplier: 2
+    dummies: 1
+    ring: ntap
+  - generator: transistor
+    name: pfet_w2_l0p5_f5
+    device: pfet_01v8
+    w: 2.0
+    l: 0.5
+    fingers: 5
+    multiplier: 1
+    dummies: 0
+    ring: ntap
+  - generator: transistor
+    name: lvt_w5_l0p35_f2
+    device: pfet_01v8_lvt
+    w: 5.0
+    l: 0.35
+    fingers: 2
+    multiplier: 1
+    dummies: 1
+    ring: none
+  - generator: transistor
+    name: lvt_w10_l1_f7_m3
+    device: pfet_01v8_lvt
+    w: 10.0
+    l: 1.0
+    fingers: 7
+    multiplier: 3
+    dummies: 2
+    ring: ntap
+  - generator: diff_pair
+    name: dp_lvt_cc_f10
+    device: pfet_01v8_lvt
+    w: 5.0
+    l: 0.5
+    fingers: 10
+    pattern: common_centroid
+    dummies: 1
+    ring: ntap
+  - generator: diff_pair
+    name: dp_lvt_id_f3
+    device: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    fingers: 3
+    pattern: interdigitated
+    dummies: 1
+    ring: ntap
+  - generator: diff_pair
+    name: dp_nfet_cc_f2
+    device: nfet_01v8
+    w: 1.0
+    l: 0.15
+    fingers: 2
+    pattern: common_centroid
+    dummies: 1
+    ring: ptap
+  - generator: diff_pair
+    name: dp_nfet_id_f1
+    device: nfet_01v8
+    w: 3.0
+    l: 1.0
+    fingers: 1
+    pattern: interdigitated
+    dummies: 1
+    ring: none
+  - generator: diff_pair
+    name: dp_pfet_id_f4
+    device: pfet_01v8
+    w: 1.5
+    l: 0.25
+    fingers: 4
+    pattern: interdigitated
+    dummies: 2
+    ring: ntap
+  - generator: diff_pair
+    name: dp_pfet_cc_f8
+    device: pfet_01v8
+    w: 0.42
+    l: 2.0
+    fingers: 8
+    pattern: common_centroid
+    dummies: 1
+    ring: none
+  - generator: guard_ring
+    name: gr_ntap_nfet_w2
+    kind: ntap
+    around: nfet_w2_l0p5_f4
+    net: GR
+  - generator: guard_ring
+    name: gr_ptap_dp_lvt_id
+    kind: ptap
+    around: dp_lvt_id_f3
+    net: GR
+  - generator: guard_ring
+    name: gr_ntap_dp_nfet_cc
+    kind: ntap
+    around: dp_nfet_cc_f2
+    net: VDD

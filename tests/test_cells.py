@@ -1,0 +1,84 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from cuplay import primitives
+from cuplay.build import build, load_sweep
+from cuplay.layout import Cell
+from cuplay.params import DiffPairParams, TransistorParams
+from cuplay.primitives.mos import strip_kinds
+
+ROOT = Path(__file__).resolve().parents[1]
+SWEEP = ROOT / "tests/cases/primitives_sweep.yaml"
+
+
+def centroid(gates, label):
+    places = [i for i, g in enumerate(gates) if g == label]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 10])
+def test_common_centroid_is_centred(fingers):
+    gates = primitives.pair_pattern(fingers, "common_centroid")
+    assert gates.count("A") == gates.count("B") == fingers
+    assert centroid(gates, "A") == centroid(gates, "B")
+    strip_kinds(gates)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4, 5])
+def test_interdigitated_shares_diffusion(fingers):
+    gates = primitives.pair_pattern(fingers, "interdigitated")
+    assert gates.count("A") == gates.count("B") == fingers
+    kinds = strip_kinds(gates)
+    assert len(kinds) == 2 * fingers + 1
+
+
+def test_strips_alternate():
+    assert strip_kinds(list("AAA")) == ["S", "A", "S", "A"]
+    assert strip_kinds(list("AB")) == ["A", "S", "B"]
+    assert strip_kinds(list("ABBA")) == ["A", "S", "B", "S", "A"]
+    with pytest.raises(ValueError, match="cannot share"):
+        strip_kinds(list("ABAB"))
+
+
+def test_refuses_off_grid_shape():
+    cell = Cell("x")
+    with pytest.raises(ValueError, match="grid"):
+        cell.rect("met1", 0, 0, 142, 300)
+    with pytest.raises(KeyError):
+        cell.rect("met9", 0, 0, 140, 300)
+
+
+def test_netlist_counts_every_finger_and_dummy():
+    p = TransistorParams(name="t", device="nfet_01v8", w=1.0, l=0.5, fingers=3, multiplier=2, dummies=2,
+                         ring="ptap")
+    cell = primitives.transistor(p)
+    assert sum(not d.dummy for d in cell.devices) == 6
+    assert sum(d.dummy for d in cell.devices) == 8
+    # dummies carry one net on drain, gate and source
+    assert all(d.drain == d.gate == d.source for d in cell.devices if d.dummy)
+    pair = primitives.diff_pair(DiffPairParams(name="p", device="pfet_01v8_lvt", w=5.0, l=0.5, fingers=10,
+                                               pattern="common_centroid", dummies=1, ring="ntap"))
+    drains = [d.drain for d in pair.devices if not d.dummy]
+    assert drains.count("DA") == drains.count("DB") == 10
+    assert {d.source for d in pair.devices if not d.dummy} == {"S"}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("views")
+    build(SWEEP, out)
+    return out
+
+
+def test_views_are_small_and_plain(built):
+    for point in load_sweep(SWEEP):
+        name = point[1].name
+        for view in (built / "spice" / f"{name}.spice", built / "lef" / f"{name}.lef"):
+            assert view.stat().st_size < 50 * 1024, view
+        text = (built / "spice" / f"{name}.spice").read_text()
+        assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+        ports = re.search(rf"^\.subckt {name} (.+)$", text, re.MULTILINE).group(1).split()
+        pins = re.findall(r"^  PIN (\S+)$", (built / "lef" / f"{name}.lef").read_text(), re.MULTILINE)
+        assert pins == ports

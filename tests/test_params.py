@@ -1,0 +1,82 @@
+import pytest
+from pydantic import ValidationError
+
+from cuplay.params import DiffPairParams, GuardRingParams, TransistorParams
+
+
+def nfet(**change):
+    values = dict(name="t", device="nfet_01v8", w=1.0, l=0.5, fingers=2)
+    values.update(change)
+    return TransistorParams(**values)
+
+
+def pair(**change):
+    values = dict(name="p", device="pfet_01v8_lvt", w=5.0, l=0.5, fingers=10,
+                  pattern="common_centroid", dummies=1, ring="ntap")
+    values.update(change)
+    return DiffPairParams(**values)
+
+
+def refused(make, field, **change):
+    with pytest.raises(ValidationError) as error:
+        make(**change)
+    assert field in str(error.value)
+    return str(error.value)
+
+
+@pytest.mark.parametrize("device, l", [("nfet_01v8", 0.15), ("pfet_01v8_lvt", 0.35), ("nfet_01v8", 20.0)])
+def test_accepts_l_at_the_bin_edges(device, l):
+    assert nfet(device=device, l=l, ring="none").l == l
+
+
+@pytest.mark.parametrize("device, l", [("nfet_01v8", 0.145), ("pfet_01v8", 0.145), ("pfet_01v8_lvt", 0.345)])
+def test_refuses_l_under_minimum(device, l):
+    text = refused(nfet, "l =", device=device, l=l, ring="none")
+    assert device in text
+
+
+@pytest.mark.parametrize("l", [20.005, 20.205])
+def test_refuses_l_over_bins(l):
+    refused(nfet, "l =", l=l)
+
+
+def test_refuses_w_under_bin():
+    refused(nfet, "w =", w=0.415)
+    assert nfet(w=0.42).w == 0.42
+
+
+@pytest.mark.parametrize("field, value", [("w", 1.002), ("l", 0.502), ("w", 1.0001)])
+def test_refuses_off_grid(field, value):
+    refused(nfet, f"{field} = {value}", **{field: value})
+
+
+def test_refuses_matched_group_without_dummies():
+    refused(pair, "dummies", dummies=0)
+    assert pair(dummies=1).dummies == 1
+
+
+def test_refuses_odd_common_centroid():
+    refused(pair, "fingers", fingers=3)
+    assert pair(fingers=3, pattern="interdigitated").fingers == 3
+
+
+def test_refuses_ring_of_the_wrong_body():
+    refused(nfet, "ring", ring="ntap")
+    refused(pair, "ring", device="nfet_01v8", l=0.5, ring="ntap")
+
+
+@pytest.mark.parametrize("field, value", [("fingers", 0), ("fingers", 65), ("multiplier", 0),
+                                          ("multiplier", 9), ("dummies", 5), ("dummies", -1)])
+def test_refuses_counts_out_of_range(field, value):
+    refused(nfet, field, **{field: value})
+
+
+def test_refuses_unknown_device_and_field():
+    refused(nfet, "device", device="nokit_nfet")
+    refused(nfet, "colour", colour="red")
+
+
+def test_refuses_bad_names():
+    refused(nfet, "name", name="Bad-Name")
+    with pytest.raises(ValidationError, match="net"):
+        GuardRingParams(name="g", kind="ntap", around="t", net="gr ring")
