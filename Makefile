@@ -31,7 +31,7 @@ signoff: views
 test: venv
 	$(PY) -m pytest -q
 	$(MAKE) views
-	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	status=0; signoff run signoff/primitives.toml -v || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

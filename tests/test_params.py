@@ -80,3 +80,9 @@ def test_refuses_bad_names():
     refused(nfet, "name", name="Bad-Name")
     with pytest.raises(ValidationError, match="net"):
         GuardRingParams(name="g", kind="ntap", around="t", net="gr ring")
+
+
+@pytest.mark.parametrize("ring, reach", [("none", 12.0), ("ptap", 24.0)])
+def test_refuses_width_past_tap_reach(ring, reach):
+    assert nfet(w=reach, ring=ring).w == reach
+    refused(nfet, "LU.2", w=reach + 0.005, ring=ring)

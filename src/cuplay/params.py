@@ -64,6 +64,12 @@ class MosParams(Params):
         if not device.w_min_um <= self.w <= device.w_max_um:
             raise ValueError(f"w = {self.w} um per finger: {self.device} takes {device.w_min_um} to "
                              f"{device.w_max_um} um (model bins)")
+        # LU.2: every diffusion within 15 um of a tap. The tap lies 1.8 um beyond the row's
+        # wiring, so a strip under the row serves 12 um of width and a ring 24 um.
+        reach = 12.0 if self.ring == "none" else 24.0
+        if self.w > reach:
+            raise ValueError(f"w = {self.w} um per finger: with ring = {self.ring} at most {reach} um "
+                             f"keeps every diffusion within 15 um of a tap (LU.2)")
         body = "ptap" if device.polarity == "n" else "ntap"
         if self.ring not in ("none", body):
             raise ValueError(f"ring = {self.ring}: the body of {self.device} is contacted by {body}")

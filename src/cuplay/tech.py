@@ -6,7 +6,7 @@ from dataclasses import dataclass
 DBU_UM = 0.001
 GRID_NM = 5
 
-# name: (GDS layer, datatype), from the kit's KLayout layer map (sky130A.map)
+# name: (GDS layer, datatype), from the kit's KLayout layer map
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -37,8 +37,7 @@ class Rule:
     source: str
 
 
-# Values in nm. Sources name the rule in the kit's Magic tech file (sky130A.tech) and
-# KLayout deck (sky130A_mr.drc); the generators add margin where a value says so.
+# Values in nm, each with the rule's name in the kit's Magic tech file or KLayout DRC deck.
 RULES = {
     "diff_width": Rule(150, "difftap.1"),
     "difftap_space": Rule(270, "difftap.3"),
@@ -118,9 +117,8 @@ class MosDevice:
     w_max_um: float
 
 
-# L and W per finger inside the model bins of the kit's continuous models
-# (models_fet.spice: the L bins end at 20.2 um, W bins start at 0.42 um). We stop at
-# L = 20 um, as the plan does, and at 100 um per finger.
+# L and W per finger inside the bins of the kit's MOS models: the L bins end at 20.2 um
+# and the W bins start at 0.42 um. We stop at L = 20 um and at 100 um per finger.
 MOS = {
     "nfet_01v8": MosDevice("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n", False, 0.15, 20.0, 0.42, 100.0),
     "pfet_01v8": MosDevice("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p", False, 0.15, 20.0, 0.42, 100.0),

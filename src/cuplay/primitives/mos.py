@@ -4,24 +4,25 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..layout import Device, contact_row, grow
+from ..tech import rule
 
-CUT = 170                 # licon and mcon
-STRIP = 290               # source/drain strip: licon plus 60 to each gate (licon.11 is 55)
-CUT_PITCH_DIFF = 340      # licon.2
-CUT_PITCH_MCON = 360      # ct.2
-LI_END = 100              # li past the last licon (li.5 asks 80)
-MET1_STRIP = 260          # via1 needs 55 each side (via.4a)
+CUT = rule("licon_size")
+STRIP = CUT + 2 * (rule("licon_space_gate") + 5)              # source/drain strip between gates
+CUT_PITCH_DIFF = CUT + rule("licon_space")
+CUT_PITCH_MCON = rule("mcon_size") + rule("mcon_space")
+LI_END = rule("li_enclose_licon_one") + 20                     # li past the last licon
+MET1_STRIP = rule("via1_size") + 2 * rule("met1_enclose_via1")
 
 # Distances outward from the diffusion edge, as (near, far).
-DUMMY_BAR = (155, 485)
-DUMMY_CUT = (235, 405)    # poly contact 235 from p-diffusion (licon.9 + psdm.5a)
-GATE_BAR = (535, 865)   # licon.8a: 80 above and below the cut
-GATE_CUT = (615, 785)
+DUMMY_CUT = (rule("poly_contact_space_pdiff"), rule("poly_contact_space_pdiff") + CUT)
+DUMMY_BAR = (DUMMY_CUT[0] - rule("licon_poly_enclose_one"), DUMMY_CUT[1] + rule("licon_poly_enclose_one"))
+GATE_CUT = (615, 785)     # li bar 210 past the dummy tie, which sits at DUMMY_CUT
+GATE_BAR = (GATE_CUT[0] - rule("licon_poly_enclose_one"), GATE_CUT[1] + rule("licon_poly_enclose_one"))
 TRACKS = (1250, 1850)     # met2 bus centres
 BUS_HALF = 150
 ROW_REACH = 2000          # outermost met2 from the diffusion edge
 GATE_PAD_GAP = 330        # diffusion edge to the gate pad's mcon
-ENDCAP = 130              # poly.8
+ENDCAP = rule("poly_extend_gate")
 
 
 @dataclass

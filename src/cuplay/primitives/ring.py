@@ -1,11 +1,12 @@
 """Tap rings and tap strips, contacted up to met1."""
 
 from ..layout import contact_row, grow
+from ..tech import rule
 
-TAP = 410        # licon plus 120 each side (licon.7)
-LI = 330         # licon plus 80 each side (li.5)
-MET1 = 290       # mcon plus 60 each side (m1.5)
-CUT = 170
+CUT = rule("licon_size")
+TAP = CUT + 2 * rule("licon_tap_enclose_one")
+LI = CUT + 2 * rule("li_enclose_licon_one")
+MET1 = CUT + 2 * rule("met1_enclose_mcon_one")
 CUT_PITCH = 510  # licon.2 and ct.2 with room; the ring check allows 2 um
 
 
