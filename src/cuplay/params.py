@@ -3,7 +3,7 @@
 import re
 from typing import Literal
 
-from pydantic import BaseModel, ConfigDict, field_validator, model_validator
+from pydantic import BaseModel, ConfigDict, Field, field_validator, model_validator
 
 from . import tech
 
@@ -35,7 +35,7 @@ class MosParams(Params):
     w: float
     l: float
     fingers: int
-    dummies: int = 1
+    dummies: int = Field(default=1, ge=0, le=4)
     ring: RingKind = "none"
 
     @field_validator("w")
@@ -47,13 +47,6 @@ class MosParams(Params):
     @classmethod
     def _l(cls, value):
         return _grid("l", value)
-
-    @field_validator("dummies")
-    @classmethod
-    def _dummies(cls, value):
-        if not 0 <= value <= 4:
-            raise ValueError(f"dummies = {value}: from 0 to 4 at each row end")
-        return value
 
     @model_validator(mode="after")
     def _device_bounds(self):
@@ -77,32 +70,13 @@ class MosParams(Params):
 
 
 class TransistorParams(MosParams):
-    multiplier: int = 1
-
-    @field_validator("fingers")
-    @classmethod
-    def _fingers(cls, value):
-        if not 1 <= value <= 64:
-            raise ValueError(f"fingers = {value}: from 1 to 64")
-        return value
-
-    @field_validator("multiplier")
-    @classmethod
-    def _multiplier(cls, value):
-        if not 1 <= value <= 8:
-            raise ValueError(f"multiplier = {value}: from 1 to 8")
-        return value
+    fingers: int = Field(ge=1, le=64)
+    multiplier: int = Field(default=1, ge=1, le=8)
 
 
 class DiffPairParams(MosParams):
+    fingers: int = Field(ge=1, le=32)
     pattern: Literal["common_centroid", "interdigitated"]
-
-    @field_validator("fingers")
-    @classmethod
-    def _fingers(cls, value):
-        if not 1 <= value <= 32:
-            raise ValueError(f"fingers = {value} per device: from 1 to 32")
-        return value
 
     @model_validator(mode="after")
     def _matched(self):
