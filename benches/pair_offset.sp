@@ -22,14 +22,26 @@ set num_threads=1
 dc Vhalf -0.5m 0.5m 0.5m
 let input = v(ga) - v(gb)
 let imbalance = i(Vsensea) - i(Vsenseb)
-let slope = (imbalance[2] - imbalance[0]) / (input[2] - input[0])
-* A pfet pair's slope is negative; anything else is a broken run, and the Error line voids it.
-if length(imbalance) = 3 and slope < -1u
-  let offset = input[1] - imbalance[1] / slope
-  let offset_abs_mv = 1000 * abs(offset)
-  print offset_abs_mv
+let tail_node = v(s)
+let supply = v(vdd)
+* Each failure prints an Error line, which voids the run.
+if length(imbalance) <> 3
+  echo Error: the differential sweep did not run
 else
-  echo Error: no pair imbalance or transconductance to take an offset from
+  let slope = (imbalance[2] - imbalance[0]) / (input[2] - input[0])
+  * an open source or tail leaves the tail node above the supply
+  if tail_node[1] >= supply[1]
+    echo Error: tail node at or above the supply, so the pair carries no tail current
+  else
+    * a pfet pair's slope is negative
+    if slope < -1u
+      let offset = input[1] - imbalance[1] / slope
+      let offset_abs_mv = 1000 * abs(offset)
+      print offset_abs_mv
+    else
+      echo Error: no transconductance to take an offset from
+    end
+  end
 end
 .endc
 
