@@ -1,6 +1,4 @@
 """Typed parameter sets of the primitives. A set the kit cannot build is refused here."""
-
-import re
 from typing import Literal
 
 from pydantic import BaseModel, ConfigDict, Field, field_validator, model_validator
@@ -9,19 +7,13 @@ from . import tech
 
 MosName = Literal["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"]
 RingKind = Literal["none", "ptap", "ntap"]
+CELL_NAME = r"^[a-z][a-z0-9_]{0,63}$"
 
 
 class Params(BaseModel):
     model_config = ConfigDict(extra="forbid", frozen=True)
 
-    name: str
-
-    @field_validator("name")
-    @classmethod
-    def _name(cls, value):
-        if not re.fullmatch(r"[a-z][a-z0-9_]{0,63}", value):
-            raise ValueError(f"name {value!r}: lower-case letters, digits and '_', starting with a letter")
-        return value
+    name: str = Field(pattern=CELL_NAME)
 
 
 def _grid(field, value):
@@ -90,15 +82,8 @@ class DiffPairParams(MosParams):
 class GuardRingParams(Params):
     """A second ring around another cell of the sweep, on a net of its own."""
     kind: Literal["ptap", "ntap"]
-    around: str
-    net: str = "GR"
-
-    @field_validator("net")
-    @classmethod
-    def _net(cls, value):
-        if not re.fullmatch(r"[A-Z][A-Z0-9_]*", value):
-            raise ValueError(f"net {value!r}: upper-case letters, digits and '_'")
-        return value
+    around: str = Field(pattern=CELL_NAME)
+    net: str = Field(default="GR", pattern=r"^[A-Z][A-Z0-9_]*$")
 
 
 GENERATORS = {
