@@ -1,4 +1,5 @@
 """Typed parameter sets of the primitives. A set the kit cannot build is refused here."""
+
 from typing import Literal
 
 from pydantic import BaseModel, ConfigDict, Field, field_validator, model_validator
