@@ -13,8 +13,8 @@ WRAP_MARGIN = 600       # n-well to n-diffusion 340 (diff/tap.9), to p-tap 130 (
 
 
 def _body(cell, device, ring, row_gaps=()):
-    """Body contact: a ring, or with ring = "none" a tap strip under every row. The strips
-    are joined in met1 on the left, because each must reach its row within 15 um (LU.2)."""
+    """Body contact: a ring, or with ring = "none" a tap strip under every row, since every
+    diffusion must lie within 15 um of a tap (LU.2). The strips are joined in met1 on the left."""
     mos = tech.MOS[device]
     inner = grow(cell.bbox(), INTERIOR_MARGIN)
     kind = "ptap" if mos.polarity == "n" else "ntap"

@@ -7,7 +7,7 @@ CUT = rule("licon_size")
 TAP = CUT + 2 * rule("licon_tap_enclose_one")
 LI = CUT + 2 * rule("li_enclose_licon_one")
 MET1 = CUT + 2 * rule("met1_enclose_mcon_one")
-CUT_PITCH = 510  # licon.2 and ct.2 with room; the ring check allows 2 um
+CUT_PITCH = 510  # licon.2 and ct.2 with room
 
 
 def draw_ring(cell, inner, kind, net, sides=("bottom", "top", "left", "right"), label=True,
