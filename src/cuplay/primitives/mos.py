@@ -127,7 +127,9 @@ def draw_row(cell, device, w, l, spec, y0=0):
         cell.rect("mcon", pad_x, cut_y[0], pad_x + CUT, cut_y[1])
         pads[spec.gate[label]] = cell.rect("met1", pad_x - 75, cut_y[0] - 75, pad_x + CUT + 75, cut_y[1] + 75)
 
-    # dummies: left ones tied on the bottom side, right ones on the top side
+    # Dummies: gate, source and drain on the strip they sit against, so they carry no
+    # current. With gate and outer strip on S instead, an lvt dummy leaks into DA at
+    # fs 125 C (60 mV of pair offset). Left ones are tied below the row, right ones above.
     tie_side = {}
     if nd:
         for side, first, last, inner_strip, outer_strip in (
