@@ -31,7 +31,7 @@ The generators know these three MOS devices. The list is extended by `pfet_01v8_
 | `diff_pair` | DA DB GA GB S B | device, W per finger, L, fingers per device, pattern (`common_centroid` or `interdigitated`), dummies, ring |
 | `guard_ring` | the wrapped cell's ports and the ring's net | kind (`ptap` or `ntap`), the cell it goes around, net |
 
-Fingers share one diffusion. Sources and drains alternate, so a pair is drawn in two-finger units (ABBA for common centroid, AABB for interdigitated), and every change of device falls on a source strip. Drains run up in met1 to met2 buses above the row and sources down to a met2 bus below it. Gates join in a poly bar on one side, A above and B below, with a met1 pad at the row end. A dummy gate at a row end has its gate, source and drain tied to the strip it sits against, in li1.
+Fingers share one diffusion. Sources and drains alternate, and every change of device must fall on a source strip, so a pair is drawn as ABBA repeated for common centroid and as AABB repeated (A BBAA ... B for an odd count) for interdigitated. Drains run up in met1 to met2 buses above the row and sources down to a met2 bus below it. Gates join in a poly bar on one side, A above and B below, with a met1 pad at the row end. A dummy gate at a row end has its gate, source and drain tied to the strip it sits against, in li1.
 
 The body is contacted by a tap ring (`ring = ptap` or `ntap`, matching the body) or, with `ring = none`, by a tap strip under every row, since every diffusion must lie within 15 um of a tap. A `guard_ring` cell adds a second ring of its own net around another cell: an n-tap ring in an n-well band around n-channel devices, or a p-tap ring around an n-well.
 
