@@ -13,7 +13,6 @@ class Pin:
     net: str
     layer: str
     rect: tuple
-    use: str = "SIGNAL"
 
 
 @dataclass
@@ -49,8 +48,8 @@ class Cell:
         self.shapes[layer].append(box)
         return box
 
-    def pin(self, net, layer, rect, use="SIGNAL"):
-        self.pins.append(Pin(net, layer, rect, use))
+    def pin(self, net, layer, rect):
+        self.pins.append(Pin(net, layer, rect))
 
     def bbox(self, layers=None):
         boxes = [b for name, items in self.shapes.items()

@@ -99,7 +99,8 @@ def diff_pair(p: DiffPairParams) -> Cell:
 def guard_ring(p: GuardRingParams, inner: Cell) -> Cell:
     """Wrap a drawn cell in a ring of its own net: an n-tap ring in an n-well band around
     n-channel devices, or a p-tap ring around an n-well."""
-    polarities = {d.model.split("__")[-1][0] for d in inner.devices}
+    polarity = {mos.model: mos.polarity for mos in tech.MOS.values()}
+    polarities = {polarity[d.model] for d in inner.devices}
     wanted = "n" if p.kind == "ntap" else "p"
     if polarities != {wanted}:
         raise ValueError(f"kind = {p.kind}: an extra {p.kind} ring goes around {wanted}-channel cells only")
@@ -110,7 +111,7 @@ def guard_ring(p: GuardRingParams, inner: Cell) -> Cell:
         for box in boxes:
             cell.rect(layer, *box)
     for pin in inner.pins:
-        cell.pin(pin.net, pin.layer, pin.rect, pin.use)
+        cell.pin(pin.net, pin.layer, pin.rect)
     cell.devices = list(inner.devices)
     x0, y0, x1, y1 = draw_ring(cell, grow(inner.bbox(), WRAP_MARGIN), p.kind, p.net)
     if p.kind == "ntap":
