@@ -129,7 +129,8 @@ def draw_row(cell, device, w, l, spec, y0=0):
 
     # Dummies: gate, source and drain on the strip they sit against, so they carry no
     # current. With gate and outer strip on S instead, an lvt dummy leaks into DA at
-    # fs 125 C (60 mV of pair offset). Left ones are tied below the row, right ones above.
+    # fs 125 C: pair_offset read 60 mV there in signoff run signoff/primitives.toml.
+    # Left ones are tied below the row, right ones above.
     tie_side = {}
     if nd:
         for side, first, last, inner_strip, outer_strip in (

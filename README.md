@@ -21,7 +21,7 @@ The Python packages are gdstk, NumPy, pydantic, PyYAML, klayout and pytest, all 
 | `nfet_01v8`, `pfet_01v8` | every MOS device but the OTA's input pair |
 | `pfet_01v8_lvt` | the OTA's input pair |
 
-The generators know these three MOS devices. The list is extended by `pfet_01v8_lvt` because the standard `pfet_01v8` needs about 1 V of source-gate voltage at 1.25 uA at sf and -40 C, which leaves the tail source no headroom with the input common mode at 0.9 V. The low-threshold device needs about 0.6 V there. L and W per finger are held inside the kit's model bins: L from 0.15 um (0.35 um for the lvt device) to 20 um and W from 0.42 um, all on the 5 nm grid. W per finger stops at 12 um with a tap strip and at 24 um with a ring, so that every diffusion lies within 15 um of a tap (rule LU.2).
+The generators know these three MOS devices. The list is extended by `pfet_01v8_lvt` because the standard `pfet_01v8` needs about 1 V of source-gate voltage at 1.25 uA at sf and -40 C, which leaves the tail source no headroom with the input common mode at 0.9 V. The low-threshold device needs about 0.6 V there. Both figures are the plan's single-device ngspice runs (cuplay architecture, section Circuit). L and W per finger are held inside the kit's model bins: L from 0.15 um (0.35 um for the lvt device) to 20 um and W from 0.42 um, all on the 5 nm grid. W per finger stops at 12 um with a tap strip and at 24 um with a ring, so that every diffusion lies within 15 um of a tap (rule LU.2).
 
 ## Primitives
 
