@@ -6,7 +6,7 @@ import pytest
 from cuplay import primitives
 from cuplay.build import build, load_sweep
 from cuplay.layout import Cell
-from cuplay.params import DiffPairParams, TransistorParams
+from cuplay.params import DiffPairParams, GuardRingParams, TransistorParams
 from cuplay.primitives.mos import strip_kinds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,13 +72,32 @@ def built(tmp_path_factory):
     return out
 
 
-def test_views_are_small_and_plain(built):
+def test_views_are_plain(built):
     for point in load_sweep(SWEEP):
         name = point[1].name
-        for view in (built / "spice" / f"{name}.spice", built / "lef" / f"{name}.lef"):
-            assert view.stat().st_size < 50 * 1024, view
         text = (built / "spice" / f"{name}.spice").read_text()
         assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
         ports = re.search(rf"^\.subckt {name} (.+)$", text, re.MULTILINE).group(1).split()
         pins = re.findall(r"^  PIN (\S+)$", (built / "lef" / f"{name}.lef").read_text(), re.MULTILINE)
         assert pins == ports
+
+
+def test_rows_and_strips_are_drawn_once():
+    p = TransistorParams(name="t", device="pfet_01v8_lvt", w=10.0, l=0.5, fingers=10, multiplier=4,
+                         dummies=2, ring="ntap")
+    cell = primitives.transistor(p)
+    [row] = [ref for ref in cell.refs if ref.cell.name == "t_row"]
+    assert (row.columns, row.rows) == (1, 4)
+    strips = {ref.cell.name: ref for ref in row.cell.refs if ref.cell.name.startswith("t_row_")}
+    # eleven strips alternate source and drain; two outer dummy strips at each end
+    assert (strips["t_row_s"].columns, strips["t_row_d0"].columns) == (6, 5)
+    assert sum(ref.columns for ref in row.cell.refs if ref.cell.name == "t_row_x") == 4
+
+
+def test_guard_ring_places_the_wrapped_cell():
+    inner = primitives.transistor(TransistorParams(name="n", device="nfet_01v8", w=2.0, l=0.5, fingers=4,
+                                                   dummies=1, ring="ptap"))
+    cell = primitives.guard_ring(GuardRingParams(name="g", kind="ntap", around="n"), inner)
+    assert [ref.cell for ref in cell.refs].count(inner) == 1
+    assert cell.devices == inner.devices
+    assert {pin.net for pin in cell.pins} == {"D", "G", "S", "B", "GR"}

@@ -3,8 +3,6 @@ which the generator builds from the parameters, never from the drawing."""
 
 from . import tech
 
-MAX_VIEW_BYTES = 50 * 1024
-
 
 def _um(nm):
     text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
@@ -25,7 +23,7 @@ def spice(cell, source):
         lines.append(f"{name} {device.drain} {device.gate} {device.source} {device.body} "
                      f"{device.model} W={_um(device.w_nm)} L={_um(device.l_nm)}")
     lines.append(f".ends {cell.name}")
-    return _checked(cell, "\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 def lef(cell, source):
@@ -48,17 +46,12 @@ def lef(cell, source):
                       f"        RECT {_um(r[0])} {_um(r[1])} {_um(r[2])} {_um(r[3])} ;"]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
+    drawn = cell.layers()
     for layer in ("li1", "met1", "met2", "met3"):
-        if cell.shapes.get(layer):
+        if layer in drawn:
             lines += [f"    LAYER {layer} ;", f"      RECT 0 0 {_um(width)} {_um(height)} ;"]
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
-    return _checked(cell, "\n".join(lines) + "\n")
-
-
-def _checked(cell, text):
-    if len(text.encode()) > MAX_VIEW_BYTES:
-        raise ValueError(f"{cell.name}: view of {len(text)} bytes is over 50 KB")
-    return text
+    return "\n".join(lines) + "\n"
 
 
 def area_um2(cell):

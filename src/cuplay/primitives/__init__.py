@@ -3,7 +3,7 @@
 from .. import tech
 from ..layout import Cell, floor_grid, grow
 from ..params import DiffPairParams, GuardRingParams, TransistorParams
-from .mos import ROW_REACH, RowSpec, draw_row
+from .mos import BUS_HALF, ROW_REACH, RowSpec, draw_row
 from .ring import TAP, draw_ring
 
 INTERIOR_MARGIN = 400   # device wiring to the inner edge of its ring
@@ -39,36 +39,40 @@ def transistor(p: TransistorParams) -> Cell:
     w, l = tech.to_nm(p.w), tech.to_nm(p.l)
     spec = RowSpec(gates=["A"] * p.fingers, drain={"A": "D"}, gate={"A": "G"},
                    gate_side={"A": "top"}, drain_track={"A": 0}, dummies=p.dummies)
-    pitch = w + 2 * ROW_REACH + ROW_SPACE
-    rows = [draw_row(cell, p.device, w, l, spec, y0=r * pitch) for r in range(p.multiplier)]
-    gaps = [floor_grid((r * pitch + w + (r + 1) * pitch) // 2) for r in range(p.multiplier - 1)]
     if p.multiplier == 1:
-        cell.pin("D", "met2", rows[0]["buses"]["D"])
-        cell.pin("S", "met2", rows[0]["buses"]["S"])
-        cell.pin("G", "met1", rows[0]["pads"]["G"])
+        row = draw_row(cell, p.device, w, l, spec)
+        cell.pin("D", "met2", row["buses"]["D"])
+        cell.pin("S", "met2", row["buses"]["S"])
+        cell.pin("G", "met1", row["pads"]["G"])
+        gaps = []
     else:
-        _straps(cell, rows)
+        # one row drawn once and placed as a column
+        pitch = w + 2 * ROW_REACH + ROW_SPACE
+        row_cell = Cell(f"{p.name}_row")
+        row = draw_row(row_cell, p.device, w, l, spec)
+        cell.place(row_cell, 0, 0, rows=p.multiplier, dy=pitch)
+        cell.devices = row_cell.devices * p.multiplier
+        _straps(cell, row, pitch, p.multiplier)
+        gaps = [floor_grid((r * pitch + w + (r + 1) * pitch) // 2) for r in range(p.multiplier - 1)]
     _body(cell, p.device, p.ring, gaps)
     cell.move_to_origin()
     return cell
 
 
-def _straps(cell, rows):
+def _straps(cell, row, pitch, count):
     """Join the rows: met3 straps on the right for D and S, a met1 strap for G."""
-    x_end = rows[0]["x_end"]
+    x_end = row["x_end"]
     for net, x0 in (("D", x_end + 700), ("S", x_end + 1400)):
         centre = x0 + 165
-        ys = []
-        for row in rows:
-            bus = row["buses"][net]
-            yc = (bus[1] + bus[3]) // 2
-            cell.rect("met2", bus[0], bus[1], centre + 185, bus[3])
-            cell.rect("via2", centre - 100, yc - 100, centre + 100, yc + 100)
-            ys.append(yc)
-        strap = cell.rect("met3", x0, min(ys) - 185, x0 + 330, max(ys) + 185)
+        bus = row["buses"][net]
+        ys = [(bus[1] + bus[3]) // 2 + r * pitch for r in range(count)]
+        for yc in ys:
+            cell.rect("met2", bus[0], yc - BUS_HALF, centre + 185, yc + BUS_HALF)
+        cell.cuts("via2", [centre - 100], [y - 100 for y in ys])
+        strap = cell.rect("met3", x0, ys[0] - 185, x0 + 330, ys[-1] + 185)
         cell.pin(net, "met3", strap)
-    pads = [row["pads"]["G"] for row in rows]
-    strap = cell.rect("met1", pads[0][0], min(p[1] for p in pads), pads[0][2], max(p[3] for p in pads))
+    pad = row["pads"]["G"]
+    strap = cell.rect("met1", pad[0], pad[1], pad[2], pad[3] + (count - 1) * pitch)
     cell.pin("G", "met1", strap)
 
 
@@ -107,9 +111,7 @@ def guard_ring(p: GuardRingParams, inner: Cell) -> Cell:
     if p.net in inner.ports:
         raise ValueError(f"net = {p.net}: already a port of {inner.name}")
     cell = Cell(p.name, ports=inner.ports + [p.net])
-    for layer, boxes in inner.shapes.items():
-        for box in boxes:
-            cell.rect(layer, *box)
+    cell.place(inner, 0, 0)
     for pin in inner.pins:
         cell.pin(pin.net, pin.layer, pin.rect)
     cell.devices = list(inner.devices)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..layout import Device, contact_row, grow
+from ..layout import Cell, Device, contact_row, grow
 from ..tech import rule
 
 CUT = rule("licon_size")
@@ -59,15 +59,15 @@ def strip_kinds(gates):
     raise ValueError(f"gate order {''.join(gates)} cannot share one diffusion")
 
 
-def out(side, y0, w, span):
+def out(side, w, span):
     near, far = span
     if side == "top":
-        return y0 + w + near, y0 + w + far
-    return y0 - far, y0 - near
+        return w + near, w + far
+    return -far, -near
 
 
-def draw_row(cell, device, w, l, spec, y0=0):
-    """Draw one row with its lower diffusion edge at y0; return bus and pad rectangles."""
+def draw_row(cell, device, w, l, spec):
+    """Draw one row with its lower diffusion edge at y = 0; return bus and pad rectangles."""
     mos = tech.MOS[device]
     nd = spec.dummies
     main = len(spec.gates)
@@ -89,10 +89,10 @@ def draw_row(cell, device, w, l, spec, y0=0):
     def strip_centre(k):
         return k * pitch + STRIP // 2
 
-    cell.rect("diff", 0, y0, x_end, y0 + w)
-    cell.rect("nsdm" if mos.polarity == "n" else "psdm", *grow((0, y0, x_end, y0 + w), 125))
+    cell.rect("diff", 0, 0, x_end, w)
+    cell.rect("nsdm" if mos.polarity == "n" else "psdm", *grow((0, 0, x_end, w), 125))
     if mos.lvt:
-        cell.rect("lvtn", *grow((0, y0, x_end, y0 + w), 180))
+        cell.rect("lvtn", *grow((0, 0, x_end, w), 180))
 
     poly_cuts = {"top": [], "bottom": []}
     buses = {}
@@ -104,18 +104,17 @@ def draw_row(cell, device, w, l, spec, y0=0):
         fingers = [nd + i for i, g in enumerate(spec.gates) if g == label]
         bar_x0 = gate_x(fingers[0]) - 70
         bar_x1 = gate_x(fingers[-1]) + l + 70
-        bar_y = out(side, y0, w, GATE_BAR)
+        bar_y = out(side, w, GATE_BAR)
         cell.rect("poly", bar_x0, bar_y[0], bar_x1, bar_y[1])
-        cut_y = out(side, y0, w, GATE_CUT)
+        cut_y = out(side, w, GATE_CUT)
         xs = contact_row(bar_x0 + 50, bar_x1 - 50, CUT, CUT)
-        for x in xs:
-            cell.rect("licon", x, cut_y[0], x + CUT, cut_y[1])
-            poly_cuts[side].append((x, cut_y[0], x + CUT, cut_y[1]))
+        cell.cuts("licon", xs, [cut_y[0]])
+        poly_cuts[side].append((xs[0], cut_y[0], xs[-1] + CUT, cut_y[1]))
         for g in fingers:
             if side == "top":
-                cell.rect("poly", gate_x(g), y0 - ENDCAP, gate_x(g) + l, y0 + w + GATE_BAR[0])
+                cell.rect("poly", gate_x(g), -ENDCAP, gate_x(g) + l, w + GATE_BAR[0])
             else:
-                cell.rect("poly", gate_x(g), y0 - GATE_BAR[0], gate_x(g) + l, y0 + w + ENDCAP)
+                cell.rect("poly", gate_x(g), -GATE_BAR[0], gate_x(g) + l, w + ENDCAP)
         # li bar out to a met1 pad beyond the row end
         if side == "top":
             pad_x = -GATE_PAD_GAP - CUT
@@ -124,7 +123,7 @@ def draw_row(cell, device, w, l, spec, y0=0):
             pad_x = x_end + GATE_PAD_GAP
             li = (xs[0] - 80, cut_y[0], pad_x + CUT, cut_y[1])
         cell.rect("li1", *li)
-        cell.rect("mcon", pad_x, cut_y[0], pad_x + CUT, cut_y[1])
+        cell.cuts("mcon", [pad_x], [cut_y[0]])
         pads[spec.gate[label]] = cell.rect("met1", pad_x - 75, cut_y[0] - 75, pad_x + CUT + 75, cut_y[1] + 75)
 
     # Dummies: gate, source and drain on the strip they sit against, so they carry no
@@ -145,14 +144,14 @@ def draw_row(cell, device, w, l, spec, y0=0):
                     x1 = x0 + CUT + 100
             for g in range(first, last + 1):
                 if side == "bottom":
-                    cell.rect("poly", gate_x(g), y0 - DUMMY_BAR[0], gate_x(g) + l, y0 + w + ENDCAP)
+                    cell.rect("poly", gate_x(g), -DUMMY_BAR[0], gate_x(g) + l, w + ENDCAP)
                 else:
-                    cell.rect("poly", gate_x(g), y0 - ENDCAP, gate_x(g) + l, y0 + w + DUMMY_BAR[0])
-            bar_y = out(side, y0, w, DUMMY_BAR)
+                    cell.rect("poly", gate_x(g), -ENDCAP, gate_x(g) + l, w + DUMMY_BAR[0])
+            bar_y = out(side, w, DUMMY_BAR)
             cell.rect("poly", x0, bar_y[0], x1, bar_y[1])
-            cut_y = out(side, y0, w, DUMMY_CUT)
+            cut_y = out(side, w, DUMMY_CUT)
             cx = x0 + 50 if side == "bottom" else x1 - 50 - CUT
-            cell.rect("licon", cx, cut_y[0], cx + CUT, cut_y[1])
+            cell.cuts("licon", [cx], [cut_y[0]])
             poly_cuts[side].append((cx, cut_y[0], cx + CUT, cut_y[1]))
             lo, hi = sorted((inner_strip, outer_strip))
             cell.rect("li1", strip_centre(lo) - 85, cut_y[0], strip_centre(hi) + 85, cut_y[1])
@@ -168,35 +167,28 @@ def draw_row(cell, device, w, l, spec, y0=0):
                    max(c[2] for c in cuts), max(c[3] for c in cuts))
             cell.rect("npc", *grow(box, 100))
 
-    # source and drain strips
-    cut_ys = contact_row(y0 + 60, y0 + w - 60, CUT, CUT_PITCH_DIFF - CUT)
+    # source and drain strips, one cell per kind: "s", "d0" or "d1" by drain track, "x" beyond the dummies
+    cut_ys = contact_row(60, w - 60, CUT, CUT_PITCH_DIFF - CUT)
+    li_y0 = cut_ys[0] - LI_END
+    li_y1 = cut_ys[-1] + CUT + LI_END
+    places = {}
     vias = {}
     for k in range(len(labels) + 1):
         c = strip_centre(k)
-        for y in cut_ys:
-            cell.rect("licon", c - 85, y, c + 85, y + CUT)
-        li_y0 = cut_ys[0] - LI_END
-        li_y1 = cut_ys[-1] + CUT + LI_END
-        mcon_ys = contact_row(li_y0, li_y1, CUT, CUT_PITCH_MCON - CUT)
-        if k in tie_side:
-            tie = out(tie_side[k], y0, w, DUMMY_CUT)
-            li_y0 = min(li_y0, tie[0])
-            li_y1 = max(li_y1, tie[1])
-        cell.rect("li1", c - 85, li_y0, c + 85, li_y1)
         if k < nd or k > nd + main:
-            continue
-        kind = kinds[k - nd]
-        if kind == "S":
-            yc = y0 - TRACKS[0]
+            key = "x"
+        elif kinds[k - nd] == "S":
+            key = "s"
         else:
-            yc = y0 + w + TRACKS[spec.drain_track[kind]]
-        for y in mcon_ys:
-            cell.rect("mcon", c - 85, y, c + 85, y + CUT)
-        m_lo = min(mcon_ys[0] - 60, yc - 75 - 85)
-        m_hi = max(mcon_ys[-1] + CUT + 60, yc + 75 + 85)
-        cell.rect("met1", c - MET1_STRIP // 2, m_lo, c + MET1_STRIP // 2, m_hi)
-        cell.rect("via1", c - 75, yc - 75, c + 75, yc + 75)
-        vias.setdefault(strip_net[k], []).append((c, yc))
+            key = f"d{spec.drain_track[kinds[k - nd]]}"
+        places.setdefault(key, []).append(c)
+        if key != "x":
+            vias.setdefault(strip_net[k], []).append((c, _via_y(key, w)))
+        if k in tie_side:
+            tie = out(tie_side[k], w, DUMMY_CUT)
+            cell.rect("li1", c - 85, min(li_y0, tie[0]), c + 85, max(li_y1, tie[1]))
+    for key, xs in places.items():
+        cell.place_each(_strip(cell.name, key, w, cut_ys, li_y0, li_y1), xs, 0)
 
     for net, points in vias.items():
         xs = [p[0] for p in points]
@@ -210,3 +202,27 @@ def draw_row(cell, device, w, l, spec, y0=0):
         cell.devices.append(Device(mos.model, drain, spec.gate[label], spec.source, spec.body, w, l))
 
     return {"x_end": x_end, "buses": buses, "pads": pads}
+
+
+def _via_y(key, w):
+    """Centre of a strip's via1 on its met2 bus, from the diffusion's lower edge."""
+    if key == "s":
+        return -TRACKS[0]
+    return w + TRACKS[int(key[1:])]
+
+
+def _strip(row_name, key, w, cut_ys, li_y0, li_y1):
+    """One source or drain strip centred on x = 0, diffusion from y = 0 to w."""
+    strip = Cell(f"{row_name}_{key}")
+    strip.cuts("licon", [-85], cut_ys)
+    strip.rect("li1", -85, li_y0, 85, li_y1)
+    if key == "x":
+        return strip
+    mcon_ys = contact_row(li_y0, li_y1, CUT, CUT_PITCH_MCON - CUT)
+    strip.cuts("mcon", [-85], mcon_ys)
+    yc = _via_y(key, w)
+    m_lo = min(mcon_ys[0] - 60, yc - 75 - 85)
+    m_hi = max(mcon_ys[-1] + CUT + 60, yc + 75 + 85)
+    strip.rect("met1", -MET1_STRIP // 2, m_lo, MET1_STRIP // 2, m_hi)
+    strip.cuts("via1", [-75], [yc - 75])
+    return strip

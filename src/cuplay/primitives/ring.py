@@ -35,10 +35,9 @@ def draw_ring(cell, inner, kind, net, sides=("bottom", "top", "left", "right"), 
             cell.rect("li1", bx0 + 40, lane - LI // 2, bx1 - 40, lane + LI // 2)
             m_end = bx1 - 60 if met1_to is None else met1_to
             met1[side] = cell.rect("met1", bx0 + 60, lane - MET1 // 2, m_end, lane + MET1 // 2)
-            for x in contact_row(bx0 + 120, bx1 - 120, CUT, CUT_PITCH - CUT):
-                cell.rect("licon", x, lane - CUT // 2, x + CUT, lane + CUT // 2)
-                if x + CUT + 60 <= m_end:
-                    cell.rect("mcon", x, lane - CUT // 2, x + CUT, lane + CUT // 2)
+            xs = contact_row(bx0 + 120, bx1 - 120, CUT, CUT_PITCH - CUT)
+            cell.cuts("licon", xs, [lane - CUT // 2])
+            cell.cuts("mcon", [x for x in xs if x + CUT + 60 <= m_end], [lane - CUT // 2])
         else:
             lane = (bx0 + bx1) // 2
             ends = ("bottom" in sides, "top" in sides)
@@ -46,9 +45,9 @@ def draw_ring(cell, inner, kind, net, sides=("bottom", "top", "left", "right"), 
             ly1 = by1 + (TAP // 2 if ends[1] else -40)
             cell.rect("li1", lane - LI // 2, ly0, lane + LI // 2, ly1)
             met1[side] = cell.rect("met1", lane - MET1 // 2, ly0, lane + MET1 // 2, ly1)
-            for y in contact_row(by0 + 120, by1 - 120, CUT, CUT_PITCH - CUT):
-                for layer in ("licon", "mcon"):
-                    cell.rect(layer, lane - CUT // 2, y, lane + CUT // 2, y + CUT)
+            ys = contact_row(by0 + 120, by1 - 120, CUT, CUT_PITCH - CUT)
+            for layer in ("licon", "mcon"):
+                cell.cuts(layer, [lane - CUT // 2], ys)
     if label:
         cell.pin(net, "met1", met1["bottom" if "bottom" in sides else sides[0]])
     return (ox0, oy0, ox1, oy1)
