@@ -1,11 +1,11 @@
-# cuplay: make (views), make test (pytest, views, sign-off, pending list)
+# cuplay: make (views), make test (pytest, views, own checks, sign-off, pending list)
 
 PYTHON ?= python3
 VENV := .venv
 PY := PYTHONPATH=src $(VENV)/bin/python
 SWEEP := tests/cases/primitives_sweep.yaml
 
-.PHONY: all venv views update-views signoff test clean
+.PHONY: all venv views check update-views signoff test clean
 
 all: views
 
@@ -19,6 +19,10 @@ venv: $(VENV)/.installed
 views: venv
 	$(PY) -m cuplay.build $(SWEEP) --out build
 
+# every built GDS, SPICE and LEF view at most 50 KB
+check: views
+	$(PY) -m cuplay.checks.view_size $(SWEEP) --built build
+
 # committed SPICE and LEF views; sign-off's rebuilt check compares them with build/
 update-views: views
 	rm -f views/spice/*.spice views/lef/*.lef
@@ -30,7 +34,7 @@ signoff: views
 
 test: venv
 	$(PY) -m pytest -q
-	$(MAKE) views
+	$(MAKE) check
 	status=0; signoff run signoff/primitives.toml -v || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -1,0 +1,1 @@
+"""The project's own checks, for what sign-off does not judge."""

@@ -7,7 +7,8 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment in `.venv` and builds every view of the sweep under `build/` |
-| `make test` | pytest, every layout and netlist built from source, `signoff run signoff/primitives.toml` whole, and `signoff/pending` printed last; fails when sign-off fails |
+| `make check` | builds the views and checks that every GDS, SPICE and LEF view of every sweep cell is at most 50 KB |
+| `make test` | pytest, `make check`, `signoff run signoff/primitives.toml` whole, and `signoff/pending` printed last; fails when a check or sign-off fails |
 | `make update-views` | copies the built SPICE and LEF views into `views/`, where they are committed |
 
 `make test` needs the sign-off command `signoff` on the PATH, together with the tools it runs (Magic, Netgen, KLayout, ngspice) and the SKY130 kit under `$PDK_ROOT`. The project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, and that list holds every part, bench and fault that is not built or not met yet.
@@ -36,3 +37,7 @@ Fingers share one diffusion. Sources and drains alternate, and every change of d
 The body is contacted by a tap ring (`ring = ptap` or `ntap`, matching the body) or, with `ring = none`, by a tap strip under every row, since every diffusion must lie within 15 um of a tap. A `guard_ring` cell adds a second ring of its own net around another cell: an n-tap ring in an n-well band around n-channel devices, or a p-tap ring around an n-well.
 
 The sweep in `tests/cases/primitives_sweep.yaml` is the list of cells that sign-off judges.
+
+## Views
+
+Each cell has one file per view (GDS, SPICE, LEF), and each file must be at most 50 KB (51,200 bytes), which `make check` enforces on every view of every sweep cell. The GDS stays small through hierarchy. Each contact and via kind is a cell of one cut, placed as an array. A source or drain strip, with its contacts, li and met1, is drawn once per kind and placed at every strip of that kind, a multi-row transistor places one row cell as a column, and a guard ring places the cell it wraps. Labels and pin shapes are drawn in the top cell only. Sign-off flattens the layout before DRC and LVS, so both judge the same shapes as a flat drawing would. The sweep's largest cell by area, `lvt_w10_l0p5_f10_m4` (40 fingers in four rows), is 7.2 KB of GDS from `make views`, and 254 KB once flattened and written again by KLayout's Python module.
