@@ -90,6 +90,15 @@ cells:
     multiplier: 3
     dummies: 2
     ring: ntap
+  - generator: transistor
+    name: lvt_w10_l0p5_f10_m4
+    device: pfet_01v8_lvt
+    w: 10.0
+    l: 0.5
+    fingers: 10
+    multiplier: 4
+    dummies: 2
+    ring: ntap
   - generator: diff_pair
     name: dp_lvt_cc_f10
     device: pfet_01v8_lvt
