@@ -5,6 +5,7 @@ import pytest
 
 from cuplay import primitives
 from cuplay.build import build, load_sweep
+from cuplay.checks import view_size
 from cuplay.layout import Cell
 from cuplay.params import DiffPairParams, GuardRingParams, TransistorParams
 from cuplay.primitives.mos import strip_kinds
@@ -72,7 +73,9 @@ def built(tmp_path_factory):
     return out
 
 
-def test_views_are_plain(built):
+def test_views_are_small_and_plain(built):
+    names = [point.name for _, point in load_sweep(SWEEP)]
+    assert view_size.faults(built, names) == []
     for point in load_sweep(SWEEP):
         name = point[1].name
         text = (built / "spice" / f"{name}.spice").read_text()

@@ -19,9 +19,9 @@ def sweep(tmp_path, *names):
 
 
 def views(built, name, sizes):
-    for (folder, suffix), size in zip(view_size.VIEWS, sizes):
-        (built / folder).mkdir(parents=True, exist_ok=True)
-        (built / folder / f"{name}.{suffix}").write_bytes(b"x" * size)
+    for view, size in zip(view_size.VIEWS, sizes):
+        (built / view).mkdir(parents=True, exist_ok=True)
+        (built / view / f"{name}.{view}").write_bytes(b"x" * size)
 
 
 def run(tmp_path, built, *names):

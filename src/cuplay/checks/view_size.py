@@ -10,11 +10,11 @@ from pathlib import Path
 from ..build import SweepError, load_sweep
 
 MAX_BYTES = 50 * 1024
-VIEWS = (("gds", "gds"), ("spice", "spice"), ("lef", "lef"))
+VIEWS = ("gds", "spice", "lef")
 
 
 def view_paths(built, name):
-    return [Path(built) / folder / f"{name}.{suffix}" for folder, suffix in VIEWS]
+    return [Path(built) / view / f"{name}.{view}" for view in VIEWS]
 
 
 def faults(built, names):
