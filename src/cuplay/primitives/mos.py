@@ -29,13 +29,19 @@ ENDCAP = rule("poly_extend_gate")
 class RowSpec:
     """Gate labels in drawing order and the nets each label uses."""
     gates: list           # e.g. ["A", "B", "B", "A"]
-    drain: dict           # label -> drain net
-    gate: dict            # label -> gate net
-    gate_side: dict       # label -> "top" or "bottom"
-    drain_track: dict     # label -> index into TRACKS (top side)
+    drain: dict           # drain label -> drain net
+    gate: dict            # gate label -> gate net
+    gate_side: dict       # gate label -> "top" or "bottom"
+    drain_track: dict     # drain label -> index into TRACKS (top side)
     source: str = "S"
     body: str = "B"
     dummies: int = 1
+    strips: list = None   # "S", a drain label or INNER for every strip; default strip_kinds(gates)
+    length: dict = None   # gate label -> L in nm, where it differs from the row's
+
+
+INNER = "X"               # uncontacted diffusion shared by the two devices of a stack
+INNER_STRIP = rule("poly_space")
 
 
 def strip_kinds(gates):
@@ -59,11 +65,28 @@ def strip_kinds(gates):
     raise ValueError(f"gate order {''.join(gates)} cannot share one diffusion")
 
 
+def stack_row(units, gate_label, cascode_label):
+    """Expand a row of units into stacks: a source finger next to the unit's source strip and
+    a cascode finger next to its drain strip, sharing an uncontacted strip between them."""
+    kinds = strip_kinds(units)
+    gates = []
+    strips = [kinds[0]]
+    for i, unit in enumerate(units):
+        pair = [gate_label[unit], cascode_label[unit]]
+        gates += pair if kinds[i] == "S" else pair[::-1]
+        strips += [INNER, kinds[i + 1]]
+    return gates, strips
+
+
 def out(side, w, span):
     near, far = span
     if side == "top":
         return w + near, w + far
     return -far, -near
+
+
+def _rank(kind):
+    return {"S": 0, INNER: 1}.get(kind, 2)
 
 
 def draw_row(cell, device, w, l, spec):
@@ -72,22 +95,46 @@ def draw_row(cell, device, w, l, spec):
     nd = spec.dummies
     main = len(spec.gates)
     labels = ["dummy"] * nd + list(spec.gates) + ["dummy"] * nd
-    pitch = l + STRIP
-    x_end = len(labels) * pitch + STRIP
-    kinds = strip_kinds(spec.gates)
+    kinds = spec.strips or strip_kinds(spec.gates)
+    if len(kinds) != main + 1 or INNER in (kinds[0], kinds[-1]):
+        raise ValueError(f"strips {kinds} do not fit {main} gates")
+    length = {label: l for label in spec.gates}
+    length.update(spec.length or {})
 
-    # strip nets: dummies take the net of the row end they sit at
+    # strip nets: dummies take the net of the row end they sit at; inner strips are numbered
+    strip_kind = []
     strip_net = []
+    inner = 0
     for k in range(len(labels) + 1):
-        j = min(max(k - nd, 0), main)
-        kind = kinds[j]
-        strip_net.append(spec.source if kind == "S" else spec.drain[kind])
+        kind = kinds[min(max(k - nd, 0), main)]
+        strip_kind.append(kind)
+        if kind == "S":
+            strip_net.append(spec.source)
+        elif kind == INNER:
+            inner += 1
+            strip_net.append(f"{INNER}{inner}")
+        else:
+            strip_net.append(spec.drain[kind])
+
+    # x of every strip and gate, left to right
+    gate_l = [length[spec.gates[0]]] * nd + [length[g] for g in spec.gates] + [length[spec.gates[-1]]] * nd
+    strip_x = []
+    gate_xs = []
+    x = 0
+    for k in range(len(labels) + 1):
+        strip_x.append(x)
+        x += INNER_STRIP if strip_kind[k] == INNER else STRIP
+        if k < len(labels):
+            gate_xs.append(x)
+            x += gate_l[k]
+    x_end = x
 
     def gate_x(g):
-        return g * pitch + STRIP
+        return gate_xs[g]
 
     def strip_centre(k):
-        return k * pitch + STRIP // 2
+        width = INNER_STRIP if strip_kind[k] == INNER else STRIP
+        return strip_x[k] + width // 2
 
     cell.rect("diff", 0, 0, x_end, w)
     cell.rect("nsdm" if mos.polarity == "n" else "psdm", *grow((0, 0, x_end, w), 125))
@@ -98,12 +145,16 @@ def draw_row(cell, device, w, l, spec):
     buses = {}
     pads = {}
 
-    # gate bars, one per label, on its own side
+    # gate bars, one per gate net and side
+    bars = {}
     for label in sorted(set(spec.gates)):
-        side = spec.gate_side[label]
-        fingers = [nd + i for i, g in enumerate(spec.gates) if g == label]
+        bars.setdefault((spec.gate[label], spec.gate_side[label]), []).append(label)
+    for (net, side), members in bars.items():
+        if net in pads:
+            raise ValueError(f"gate net {net} on both sides of the row")
+        fingers = [nd + i for i, g in enumerate(spec.gates) if g in members]
         bar_x0 = gate_x(fingers[0]) - 70
-        bar_x1 = gate_x(fingers[-1]) + l + 70
+        bar_x1 = gate_x(fingers[-1]) + gate_l[fingers[-1]] + 70
         bar_y = out(side, w, GATE_BAR)
         cell.rect("poly", bar_x0, bar_y[0], bar_x1, bar_y[1])
         cut_y = out(side, w, GATE_CUT)
@@ -112,9 +163,9 @@ def draw_row(cell, device, w, l, spec):
         poly_cuts[side].append((xs[0], cut_y[0], xs[-1] + CUT, cut_y[1]))
         for g in fingers:
             if side == "top":
-                cell.rect("poly", gate_x(g), -ENDCAP, gate_x(g) + l, w + GATE_BAR[0])
+                cell.rect("poly", gate_x(g), -ENDCAP, gate_x(g) + gate_l[g], w + GATE_BAR[0])
             else:
-                cell.rect("poly", gate_x(g), -GATE_BAR[0], gate_x(g) + l, w + ENDCAP)
+                cell.rect("poly", gate_x(g), -GATE_BAR[0], gate_x(g) + gate_l[g], w + ENDCAP)
         # li bar out to a met1 pad beyond the row end
         if side == "top":
             pad_x = -GATE_PAD_GAP - CUT
@@ -124,7 +175,11 @@ def draw_row(cell, device, w, l, spec):
             li = (xs[0] - 80, cut_y[0], pad_x + CUT, cut_y[1])
         cell.rect("li1", *li)
         cell.cuts("mcon", [pad_x], [cut_y[0]])
-        pads[spec.gate[label]] = cell.rect("met1", pad_x - 75, cut_y[0] - 75, pad_x + CUT + 75, cut_y[1] + 75)
+        pads[net] = cell.rect("met1", pad_x - 75, cut_y[0] - 75, pad_x + CUT + 75, cut_y[1] + 75)
+    for side in ("top", "bottom"):
+        spans = sorted(c[0:3:2] for c in poly_cuts[side])
+        if any(b[0] < a[1] + 500 for a, b in zip(spans, spans[1:])):
+            raise ValueError(f"two gate bars overlap on the {side} side")
 
     # Dummies: gate, source and drain on the strip they sit against, so they carry no
     # current. With gate and outer strip on S instead, an lvt dummy leaks into DA at
@@ -136,7 +191,7 @@ def draw_row(cell, device, w, l, spec):
                 ("bottom", 0, nd - 1, nd, 0),
                 ("top", nd + main, nd + main + nd - 1, nd + main, len(labels))):
             x0 = gate_x(first)
-            x1 = gate_x(last) + l
+            x1 = gate_x(last) + gate_l[last]
             if x1 - x0 < CUT + 100:
                 if side == "bottom":
                     x0 = x1 - (CUT + 100)
@@ -144,9 +199,9 @@ def draw_row(cell, device, w, l, spec):
                     x1 = x0 + CUT + 100
             for g in range(first, last + 1):
                 if side == "bottom":
-                    cell.rect("poly", gate_x(g), -DUMMY_BAR[0], gate_x(g) + l, w + ENDCAP)
+                    cell.rect("poly", gate_x(g), -DUMMY_BAR[0], gate_x(g) + gate_l[g], w + ENDCAP)
                 else:
-                    cell.rect("poly", gate_x(g), -ENDCAP, gate_x(g) + l, w + DUMMY_BAR[0])
+                    cell.rect("poly", gate_x(g), -ENDCAP, gate_x(g) + gate_l[g], w + DUMMY_BAR[0])
             bar_y = out(side, w, DUMMY_BAR)
             cell.rect("poly", x0, bar_y[0], x1, bar_y[1])
             cut_y = out(side, w, DUMMY_CUT)
@@ -159,7 +214,7 @@ def draw_row(cell, device, w, l, spec):
                 tie_side[k] = side
             tied = strip_net[inner_strip]
             for g in range(first, last + 1):
-                cell.devices.append(Device(mos.model, tied, tied, tied, spec.body, w, l, dummy=True))
+                cell.devices.append(Device(mos.model, tied, tied, tied, spec.body, w, gate_l[g], dummy=True))
 
     for side, cuts in poly_cuts.items():
         if cuts:
@@ -175,12 +230,14 @@ def draw_row(cell, device, w, l, spec):
     vias = {}
     for k in range(len(labels) + 1):
         c = strip_centre(k)
+        if strip_kind[k] == INNER:
+            continue
         if k < nd or k > nd + main:
             key = "x"
-        elif kinds[k - nd] == "S":
+        elif strip_kind[k] == "S":
             key = "s"
         else:
-            key = f"d{spec.drain_track[kinds[k - nd]]}"
+            key = f"d{spec.drain_track[strip_kind[k]]}"
         places.setdefault(key, []).append(c)
         if key != "x":
             vias.setdefault(strip_net[k], []).append((c, _via_y(key, w)))
@@ -195,11 +252,12 @@ def draw_row(cell, device, w, l, spec):
         yc = points[0][1]
         buses[net] = cell.rect("met2", min(xs) - 160, yc - BUS_HALF, max(xs) + 160, yc + BUS_HALF)
 
-    # main devices, one per finger
+    # main devices, one per finger; the source is the side nearer the row's source
     for i, label in enumerate(spec.gates):
-        left, right = strip_net[nd + i], strip_net[nd + i + 1]
-        drain = left if left != spec.source else right
-        cell.devices.append(Device(mos.model, drain, spec.gate[label], spec.source, spec.body, w, l))
+        k = nd + i
+        source, drain = sorted((k, k + 1), key=lambda j: _rank(strip_kind[j]))
+        cell.devices.append(Device(mos.model, strip_net[drain], spec.gate[label], strip_net[source],
+                                   spec.body, w, length[label]))
 
     return {"x_end": x_end, "buses": buses, "pads": pads}
 
