@@ -7,8 +7,8 @@ from cuplay import primitives
 from cuplay.build import build, load_sweep
 from cuplay.checks import view_size
 from cuplay.layout import Cell
-from cuplay.params import DiffPairParams, GuardRingParams, TransistorParams
-from cuplay.primitives.mos import strip_kinds
+from cuplay.params import CascodeParams, DiffPairParams, GuardRingParams, MirrorParams, TransistorParams
+from cuplay.primitives.mos import stack_row, strip_kinds
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP = ROOT / "tests/cases/primitives_sweep.yaml"
@@ -104,3 +104,62 @@ def test_guard_ring_places_the_wrapped_cell():
     assert [ref.cell for ref in cell.refs].count(inner) == 1
     assert cell.devices == inner.devices
     assert {pin.net for pin in cell.pins} == {"D", "G", "S", "B", "GR"}
+
+
+@pytest.mark.parametrize("a, ratio", [(2, 1), (2, 3), (2, 4), (4, 2), (4, 7), (6, 5), (8, 8), (2, 8)])
+def test_ratio_pattern_common_centroid(a, ratio):
+    units = primitives.ratio_pattern(a, a * ratio, "common_centroid")
+    assert units.count("A") == a and units.count("B") == a * ratio
+    assert units == units[::-1]
+    strip_kinds(units)
+
+
+@pytest.mark.parametrize("a, ratio", [(1, 1), (1, 8), (3, 1), (3, 2), (5, 3), (2, 5)])
+def test_ratio_pattern_interdigitated(a, ratio):
+    units = primitives.ratio_pattern(a, a * ratio, "interdigitated")
+    assert units.count("A") == a and units.count("B") == a * ratio
+    strip_kinds(units)
+
+
+def test_ratio_pattern_spreads_the_reference():
+    assert "".join(primitives.ratio_pattern(4, 8, "common_centroid")) == "BBAABBBBAABB"
+    assert "".join(primitives.ratio_pattern(2, 2, "common_centroid")) == "BAAB"
+    with pytest.raises(ValueError, match="even"):
+        primitives.ratio_pattern(3, 6, "common_centroid")
+
+
+def test_mirror_reference_is_diode_connected():
+    p = MirrorParams(name="m", device="nfet_01v8", w=1.0, l=1.0, fingers=2, ratio=3,
+                     pattern="common_centroid", dummies=1)
+    cell = primitives.mirror(p)
+    mains = [d for d in cell.devices if not d.dummy]
+    assert sum(d.drain == "IN" and d.gate == "IN" for d in mains) == 2
+    assert sum(d.drain == "OUT" and d.gate == "IN" for d in mains) == 6
+    assert {d.source for d in mains} == {"S"}
+
+
+def test_stack_row_pairs_each_unit_around_an_inner_strip():
+    gates, strips = stack_row(list("AABB"), {"A": "Ag", "B": "Bg"}, {"A": "Ac", "B": "Bc"})
+    assert gates == ["Ag", "Ac", "Ac", "Ag", "Bg", "Bc", "Bc", "Bg"]
+    assert strips == ["S", "X", "A", "X", "S", "X", "B", "X", "S"]
+
+
+def test_cascode_stack_nets():
+    p = CascodeParams(name="c", device="nfet_01v8", w=2.0, l=1.0, l_cascode=0.5, fingers=3, dummies=1)
+    mains = [d for d in primitives.cascode_stack(p).devices if not d.dummy]
+    sources = [d for d in mains if d.gate == "G"]
+    cascodes = [d for d in mains if d.gate == "GC"]
+    assert len(sources) == len(cascodes) == 3
+    assert all(d.source == "S" and d.drain.startswith("X") and d.l_nm == 1000 for d in sources)
+    assert all(d.drain == "D" and d.source.startswith("X") and d.l_nm == 500 for d in cascodes)
+    assert {d.drain for d in sources} == {d.source for d in cascodes}
+
+
+def test_lv_mirror_reference_is_diode_connected():
+    p = CascodeParams(name="c", kind="lv_mirror", device="pfet_01v8", w=1.0, l=1.0, fingers=1,
+                      ratio=2, pattern="interdigitated", dummies=1)
+    mains = [d for d in primitives.cascode_stack(p).devices if not d.dummy]
+    inner = {d.drain: d for d in mains if d.gate == "IN"}
+    assert sorted(c.drain for c in mains if c.gate == "GC") == ["IN", "OUT", "OUT"]
+    assert all(c.source in inner for c in mains if c.gate == "GC")
+    assert {d.source for d in inner.values()} == {"S"}

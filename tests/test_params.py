@@ -1,7 +1,8 @@
 import pytest
 from pydantic import ValidationError
 
-from cuplay.params import DiffPairParams, GuardRingParams, TransistorParams
+from cuplay.params import (CascodeParams, DiffPairParams, GuardRingParams, MirrorParams,
+                           TransistorParams)
 
 
 def nfet(**change):
@@ -86,3 +87,53 @@ def test_refuses_bad_names():
 def test_refuses_width_past_tap_reach(ring, reach):
     assert nfet(w=reach, ring=ring).w == reach
     refused(nfet, "LU.2", w=reach + 0.005, ring=ring)
+
+
+def mirror(**change):
+    values = dict(name="m", device="nfet_01v8", w=2.0, l=2.0, fingers=2, ratio=4,
+                  pattern="common_centroid", dummies=1, ring="ptap")
+    values.update(change)
+    return MirrorParams(**values)
+
+
+def stack(**change):
+    values = dict(name="c", device="nfet_01v8", w=2.0, l=1.0, fingers=4)
+    values.update(change)
+    return CascodeParams(**values)
+
+
+@pytest.mark.parametrize("field, value", [("ratio", 0), ("ratio", 9), ("fingers", 0), ("fingers", 17)])
+def test_mirror_refuses_counts_out_of_range(field, value):
+    refused(mirror, field, **{field: value})
+
+
+def test_mirror_takes_ratio_edges():
+    assert mirror(ratio=1).ratio == 1
+    assert mirror(ratio=8).ratio == 8
+
+
+def test_mirror_refuses_odd_common_centroid_and_no_dummies():
+    refused(mirror, "fingers = 3", fingers=3)
+    assert mirror(fingers=3, pattern="interdigitated").fingers == 3
+    refused(mirror, "dummies", dummies=0)
+
+
+def test_mirror_refuses_a_row_over_64_units():
+    assert mirror(fingers=8, ratio=7).ratio == 7
+    refused(mirror, "65 units", fingers=13, ratio=4, pattern="interdigitated")
+
+
+def test_stack_cascode_length_defaults_and_bins():
+    assert stack().cascode_length == 1.0
+    assert stack(l_cascode=0.5).cascode_length == 0.5
+    refused(stack, "l_cascode", l_cascode=0.1)
+    refused(stack, "l_cascode", l_cascode=0.502)
+    refused(stack, "l_cascode", device="pfet_01v8_lvt", ring="ntap", l=0.5, l_cascode=0.3)
+
+
+def test_stack_keeps_mirror_fields_to_lv_mirror():
+    refused(stack, "ratio and pattern", ratio=2)
+    refused(stack, "ratio and pattern", pattern="interdigitated")
+    refused(stack, "pattern", kind="lv_mirror")
+    assert stack(kind="lv_mirror", pattern="interdigitated", ratio=2, fingers=1).ratio == 2
+    refused(stack, "dummies", kind="lv_mirror", pattern="interdigitated", dummies=0)

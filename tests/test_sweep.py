@@ -18,7 +18,7 @@ def write(tmp_path, text):
 
 def test_sweep_covers_the_generators():
     points = load_sweep(SWEEP)
-    assert len(points) >= 16
+    assert len(points) >= 28
     kinds = {(g, getattr(p, "device", None)) for g, p in points}
     for device in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
         assert ("transistor", device) in kinds and ("diff_pair", device) in kinds
@@ -28,6 +28,13 @@ def test_sweep_covers_the_generators():
     assert {p.ring for g, p in points if g != "guard_ring"} == {"none", "ptap", "ntap"}
     assert {p.pattern for g, p in points if g == "diff_pair"} == {"common_centroid", "interdigitated"}
     assert {p.kind for g, p in points if g == "guard_ring"} == {"ptap", "ntap"}
+    mirrors = [p for g, p in points if g == "mirror"]
+    assert {p.device for p in mirrors} == {"nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"}
+    assert {p.pattern for p in mirrors} == {"common_centroid", "interdigitated"}
+    assert {1, 8} <= {p.ratio for p in mirrors}
+    stacks = [p for g, p in points if g == "cascode_stack"]
+    assert {(p.kind, p.device[0]) for p in stacks} == {("stack", "n"), ("stack", "p"),
+                                                       ("lv_mirror", "n"), ("lv_mirror", "p")}
 
 
 def test_signoff_lists_every_sweep_cell():

@@ -1,6 +1,6 @@
 """Typed parameter sets of the primitives. A set the kit cannot build is refused here."""
 
-from typing import Literal
+from typing import Literal, Optional
 
 from pydantic import BaseModel, ConfigDict, Field, field_validator, model_validator
 
@@ -8,6 +8,7 @@ from . import tech
 
 MosName = Literal["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"]
 RingKind = Literal["none", "ptap", "ntap"]
+Pattern = Literal["common_centroid", "interdigitated"]
 CELL_NAME = r"^[a-z][a-z0-9_]{0,63}$"
 
 
@@ -69,7 +70,7 @@ class TransistorParams(MosParams):
 
 class DiffPairParams(MosParams):
     fingers: int = Field(ge=1, le=32)
-    pattern: Literal["common_centroid", "interdigitated"]
+    pattern: Pattern
 
     @model_validator(mode="after")
     def _matched(self):
@@ -78,6 +79,63 @@ class DiffPairParams(MosParams):
         if self.pattern == "common_centroid" and self.fingers % 2:
             raise ValueError(f"fingers = {self.fingers}: common_centroid needs an even count per device")
         return self
+
+
+class MirrorParams(MosParams):
+    """1:ratio mirror; `fingers` is the reference's count, the output has ratio times as many."""
+    fingers: int = Field(ge=1, le=16)
+    ratio: int = Field(ge=1, le=8)
+    pattern: Pattern
+
+    @model_validator(mode="after")
+    def _matched(self):
+        _matched_row(self.dummies, self.pattern, self.fingers, self.fingers * (1 + self.ratio))
+        return self
+
+
+class CascodeParams(MosParams):
+    """Stacks of a cascode device over a source device. A `stack` cell holds `fingers`
+    stacks in parallel; an `lv_mirror` holds two stack devices, 1:ratio, as a low-voltage
+    cascode mirror."""
+    kind: Literal["stack", "lv_mirror"] = "stack"
+    l_cascode: Optional[float] = None
+    fingers: int = Field(ge=1, le=16)
+    ratio: int = Field(default=1, ge=1, le=8)
+    pattern: Optional[Pattern] = None
+
+    @field_validator("l_cascode")
+    @classmethod
+    def _lc(cls, value):
+        return value if value is None else _grid("l_cascode", value)
+
+    @model_validator(mode="after")
+    def _form(self):
+        device = tech.MOS[self.device]
+        lc = self.cascode_length
+        if not device.l_min_um <= lc <= device.l_max_um:
+            raise ValueError(f"l_cascode = {lc} um: {self.device} takes {device.l_min_um} to "
+                             f"{device.l_max_um} um (model bins)")
+        if self.kind == "stack":
+            if self.ratio != 1 or self.pattern is not None:
+                raise ValueError("ratio and pattern belong to kind = lv_mirror")
+            return self
+        if self.pattern is None:
+            raise ValueError("kind = lv_mirror needs a pattern")
+        _matched_row(self.dummies, self.pattern, self.fingers, self.fingers * (1 + self.ratio))
+        return self
+
+    @property
+    def cascode_length(self):
+        return self.l if self.l_cascode is None else self.l_cascode
+
+
+def _matched_row(dummies, pattern, fingers, total):
+    if dummies < 1:
+        raise ValueError("dummies = 0: a matched group needs a dummy at each row end")
+    if pattern == "common_centroid" and fingers % 2:
+        raise ValueError(f"fingers = {fingers}: common_centroid needs an even count per reference")
+    if total > 64:
+        raise ValueError(f"{total} units in one row; at most 64")
 
 
 class GuardRingParams(Params):
@@ -90,5 +148,7 @@ class GuardRingParams(Params):
 GENERATORS = {
     "transistor": TransistorParams,
     "diff_pair": DiffPairParams,
+    "mirror": MirrorParams,
+    "cascode_stack": CascodeParams,
     "guard_ring": GuardRingParams,
 }

@@ -153,6 +153,107 @@ cells:
     pattern: common_centroid
     dummies: 1
     ring: none
+  - generator: mirror
+    name: mir_nfet_cc_1to4
+    device: nfet_01v8
+    w: 2.0
+    l: 2.0
+    fingers: 2
+    ratio: 4
+    pattern: common_centroid
+    dummies: 1
+    ring: ptap
+  - generator: mirror
+    name: mir_nfet_id_1to8
+    device: nfet_01v8
+    w: 1.0
+    l: 1.0
+    fingers: 1
+    ratio: 8
+    pattern: interdigitated
+    dummies: 2
+    ring: none
+  - generator: mirror
+    name: mir_nfet_cc_1to8_lmin
+    device: nfet_01v8
+    w: 0.5
+    l: 0.15
+    fingers: 2
+    ratio: 8
+    pattern: common_centroid
+    dummies: 1
+    ring: ptap
+  - generator: mirror
+    name: mir_pfet_cc_1to2
+    device: pfet_01v8
+    w: 3.0
+    l: 1.0
+    fingers: 4
+    ratio: 2
+    pattern: common_centroid
+    dummies: 1
+    ring: ntap
+  - generator: mirror
+    name: mir_pfet_id_1to1
+    device: pfet_01v8
+    w: 0.42
+    l: 4.0
+    fingers: 3
+    ratio: 1
+    pattern: interdigitated
+    dummies: 1
+    ring: none
+  - generator: mirror
+    name: mir_lvt_cc_1to3
+    device: pfet_01v8_lvt
+    w: 5.0
+    l: 0.5
+    fingers: 2
+    ratio: 3
+    pattern: common_centroid
+    dummies: 2
+    ring: ntap
+  - generator: cascode_stack
+    name: cs_nfet_f4
+    device: nfet_01v8
+    w: 2.0
+    l: 1.0
+    l_cascode: 0.5
+    fingers: 4
+    dummies: 1
+    ring: ptap
+  - generator: cascode_stack
+    name: cs_pfet_f3
+    device: pfet_01v8
+    w: 4.0
+    l: 2.0
+    fingers: 3
+    dummies: 1
+    ring: none
+  - generator: cascode_stack
+    name: lvc_nfet_cc_1to1
+    kind: lv_mirror
+    device: nfet_01v8
+    w: 2.0
+    l: 2.0
+    l_cascode: 1.0
+    fingers: 2
+    ratio: 1
+    pattern: common_centroid
+    dummies: 1
+    ring: ptap
+  - generator: cascode_stack
+    name: lvc_pfet_id_1to2
+    kind: lv_mirror
+    device: pfet_01v8
+    w: 1.0
+    l: 1.0
+    l_cascode: 0.5
+    fingers: 1
+    ratio: 2
+    pattern: interdigitated
+    dummies: 1
+    ring: ntap
   - generator: guard_ring
     name: gr_ntap_nfet_w2
     kind: ntap
@@ -168,3 +269,8 @@ cells:
     kind: ntap
     around: dp_nfet_cc_f2
     net: VDD
+  - generator: guard_ring
+    name: gr_ntap_mir_nfet_cc
+    kind: ntap
+    around: mir_nfet_cc_1to4
+    net: GR

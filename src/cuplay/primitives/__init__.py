@@ -2,8 +2,8 @@
 
 from .. import tech
 from ..layout import Cell, floor_grid, grow
-from ..params import DiffPairParams, GuardRingParams, TransistorParams
-from .mos import BUS_HALF, ROW_REACH, RowSpec, draw_row
+from ..params import CascodeParams, DiffPairParams, GuardRingParams, MirrorParams, TransistorParams
+from .mos import BUS_HALF, ROW_REACH, RowSpec, draw_row, stack_row
 from .ring import TAP, draw_ring
 
 INTERIOR_MARGIN = 400   # device wiring to the inner edge of its ring
@@ -100,6 +100,101 @@ def diff_pair(p: DiffPairParams) -> Cell:
     return cell
 
 
+def _spread(a, b):
+    """a "A" and b "B" tokens, the A tokens spread evenly among the B tokens."""
+    tokens = ["B"] * (a + b)
+    for j in range(a):
+        tokens[(2 * j + 1) * (a + b) // (2 * a)] = "A"
+    return tokens
+
+
+def ratio_pattern(a, b, pattern):
+    """Units of device A (a of them) and B (b) in one shared diffusion.
+
+    Units come in pairs sharing a drain, so a lone unit can only sit at a row end. Common
+    centroid lays the pairs out as a palindrome; where both pair counts are odd, one B pair is
+    split into lone units at the two row ends."""
+    if pattern == "common_centroid":
+        if a % 2 or b % 2:
+            raise ValueError(f"common_centroid needs even unit counts, got {a} and {b}")
+        pa, pb = a // 2, b // 2
+        ends = []
+        if pa % 2 and pb % 2:
+            pb -= 1
+            ends = ["B"]
+        centre = ["A"] if pa % 2 else (["B"] if pb % 2 else [])
+        half = _spread(pa // 2, pb // 2)
+        tokens = half + centre + half[::-1]
+        return ends + [t for token in tokens for t in (token, token)] + ends
+    tokens = _spread(a // 2, b // 2)
+    return ["A"] * (a % 2) + [t for token in tokens for t in (token, token)] + ["B"] * (b % 2)
+
+
+def _diode(cell, row, net, side):
+    """Tie the drain bus of `net` (top track 0) to its gate pad with a met1 riser at the pad.
+    The pad sits at the left row end for a top gate bar and at the right end for a bottom one."""
+    pad = row["pads"][net]
+    bus = row["buses"][net]
+    centre = (pad[0] + pad[2]) // 2
+    via_y = (bus[1] + bus[3]) // 2 - 75
+    cell.rect("met1", pad[0], min(pad[1], via_y - 85), pad[2], max(pad[3], via_y + 150 + 85))
+    cell.cuts("via1", [centre - 75], [via_y])
+    if side == "top":
+        bus = cell.rect("met2", pad[0], bus[1], bus[2], bus[3])
+    else:
+        bus = cell.rect("met2", bus[0], bus[1], pad[2], bus[3])
+    return bus
+
+
+def mirror(p: MirrorParams) -> Cell:
+    """1:ratio current mirror in one row; the reference is diode-connected."""
+    cell = Cell(p.name, ports=["IN", "OUT", "S", "B"])
+    spec = RowSpec(gates=ratio_pattern(p.fingers, p.fingers * p.ratio, p.pattern),
+                   drain={"A": "IN", "B": "OUT"}, gate={"A": "IN", "B": "IN"},
+                   gate_side={"A": "top", "B": "top"}, drain_track={"A": 0, "B": 1},
+                   dummies=p.dummies)
+    row = draw_row(cell, p.device, tech.to_nm(p.w), tech.to_nm(p.l), spec)
+    cell.pin("IN", "met2", _diode(cell, row, "IN", "top"))
+    for net in ("OUT", "S"):
+        cell.pin(net, "met2", row["buses"][net])
+    _body(cell, p.device, p.ring)
+    cell.move_to_origin()
+    return cell
+
+
+def cascode_stack(p: CascodeParams) -> Cell:
+    """Cascode over source device, stacked in one diffusion: `fingers` stacks in parallel, or
+    a low-voltage cascode mirror of two stack devices with a diode-connected reference."""
+    if p.kind == "stack":
+        ports = ["D", "GC", "G", "S", "B"]
+        units = ["A"] * p.fingers
+        drain = {"A": "D"}
+        gate = {"Ag": "G", "Ac": "GC"}
+    else:
+        ports = ["IN", "OUT", "GC", "S", "B"]
+        units = ratio_pattern(p.fingers, p.fingers * p.ratio, p.pattern)
+        drain = {"A": "IN", "B": "OUT"}
+        gate = {"Ag": "IN", "Ac": "GC", "Bg": "IN", "Bc": "GC"}
+    cell = Cell(p.name, ports=ports)
+    gates, strips = stack_row(units, {u: f"{u}g" for u in "AB"}, {u: f"{u}c" for u in "AB"})
+    spec = RowSpec(gates=gates, strips=strips, drain=drain, gate=gate,
+                   gate_side={label: "bottom" if label.endswith("g") else "top" for label in gate},
+                   drain_track={"A": 0, "B": 1}, dummies=p.dummies,
+                   length={label: tech.to_nm(p.cascode_length) for label in gate if label.endswith("c")})
+    row = draw_row(cell, p.device, tech.to_nm(p.w), tech.to_nm(p.l), spec)
+    if p.kind == "stack":
+        cell.pin("D", "met2", row["buses"]["D"])
+        cell.pin("G", "met1", row["pads"]["G"])
+    else:
+        cell.pin("IN", "met2", _diode(cell, row, "IN", "bottom"))
+        cell.pin("OUT", "met2", row["buses"]["OUT"])
+    cell.pin("GC", "met1", row["pads"]["GC"])
+    cell.pin("S", "met2", row["buses"]["S"])
+    _body(cell, p.device, p.ring)
+    cell.move_to_origin()
+    return cell
+
+
 def guard_ring(p: GuardRingParams, inner: Cell) -> Cell:
     """Wrap a drawn cell in a ring of its own net: an n-tap ring in an n-well band around
     n-channel devices, or a p-tap ring around an n-well."""
@@ -130,5 +225,7 @@ def guard_ring(p: GuardRingParams, inner: Cell) -> Cell:
 GENERATORS = {
     "transistor": transistor,
     "diff_pair": diff_pair,
+    "mirror": mirror,
+    "cascode_stack": cascode_stack,
     "guard_ring": guard_ring,
 }
