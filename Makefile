@@ -19,9 +19,13 @@ venv: $(VENV)/.installed
 views: venv
 	$(PY) -m cuplay.build $(SWEEP) --out build
 
-# every built GDS, SPICE and LEF view at most 50 KB
+# view size, matched-group centroids and dummies, guard rings; all three run before the verdict
 check: views
-	$(PY) -m cuplay.checks.view_size $(SWEEP) --built build
+	status=0; \
+	$(PY) -m cuplay.checks.view_size $(SWEEP) --built build || status=1; \
+	$(PY) -m cuplay.checks.centroid $(SWEEP) --built build || status=1; \
+	$(PY) -m cuplay.checks.guard_ring $(SWEEP) --built build || status=1; \
+	exit $$status
 
 # committed SPICE and LEF views; sign-off's rebuilt check compares them with build/
 update-views: views
