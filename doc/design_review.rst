@@ -8,8 +8,8 @@ devices, and every fix it asked for is already carried in the plan
 (architecture) and in the locked specification. We keep the findings here with
 the test or run that will show each fix holds, and with where that test stands.
 
-The library holds its first primitive cells (transistor, differential pair
-and guard ring). There is no OTA, no sizing and no OTA bench yet, and most
+The library holds its first primitive cells (transistor, differential pair,
+mirror, cascode stack and guard ring). There is no OTA, no sizing and no OTA bench yet, and most
 covering tests are therefore not built. Each of them is held by a row of the
 pending list, which the table names. A finding is closed when its test passes
 and the row is removed.
@@ -143,10 +143,11 @@ Findings
      - minor
      - A check fails when a declared group's device count or type differs
        from its declaration, and when a declared ring is not found.
-     - The centroid and ring check tests (an empty group, an lvt group, a
-       missing ring), which come with the checks. Held by
-       ``cuplay:check:centroid`` and ``cuplay:check:guard_ring``.
-     - Not built yet
+     - ``tests/test_centroid_check.py`` (an empty group, a member with no
+       gate, a finger count that differs, an lvt pair drawn without lvtn)
+       and ``tests/test_guard_ring_check.py`` (a ring missing entirely, a
+       ring of the other tap kind).
+     - Covered
    * - 12
      - The generators refused short channels only. L = 25 um passes DRC and
        LVS, and then every ngspice run stops with "could not find a valid

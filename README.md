@@ -7,7 +7,7 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment in `.venv` and builds every view of the sweep under `build/` |
-| `make check` | builds the views and checks that every GDS, SPICE and LEF view of every sweep cell is at most 50 KB |
+| `make check` | builds the views and runs the three own checks below over every sweep cell; fails if any of them fails |
 | `make test` | pytest, `make check`, `signoff run signoff/primitives.toml` whole, and `signoff/pending` printed last; fails when a check or sign-off fails |
 | `make update-views` | copies the built SPICE and LEF views into `views/`, where they are committed |
 
@@ -30,13 +30,43 @@ The generators know these three MOS devices. The list is extended by `pfet_01v8_
 |---|---|---|
 | `transistor` | D G S B | device, W per finger, L, fingers, multiplier (rows), dummies at each row end, ring |
 | `diff_pair` | DA DB GA GB S B | device, W per finger, L, fingers per device, pattern (`common_centroid` or `interdigitated`), dummies, ring |
+| `mirror` | IN OUT S B | device, W per finger, L, fingers of the reference, ratio 1:N (N up to 8), pattern, dummies, ring |
+| `cascode_stack`, kind `stack` | D GC G S B | device, W per finger, L of the source device, L of the cascode (`l_cascode`, default L), stacks in parallel (`fingers`), dummies, ring |
+| `cascode_stack`, kind `lv_mirror` | IN OUT GC S B | as `stack`, with ratio 1:N and pattern |
 | `guard_ring` | the wrapped cell's ports and the ring's net | kind (`ptap` or `ntap`), the cell it goes around, net |
 
 Fingers share one diffusion. Sources and drains alternate, and every change of device must fall on a source strip, so a pair is drawn as ABBA repeated for common centroid and as AABB repeated (A BBAA ... B for an odd count) for interdigitated. Drains run up in met1 to met2 buses above the row and sources down to a met2 bus below it. Gates join in a poly bar on one side, A above and B below, with a met1 pad at the row end. A dummy gate at a row end has its gate, source and drain tied to the strip it sits against, in li1.
 
+A mirror's reference (IN) and output (OUT) share one gate bar above the row, and the reference is diode-connected by a met1 riser from the gate pad to the IN bus. Units of one device come in pairs that share a drain, so a lone unit can only sit at a row end. Common centroid lays the pairs out as a palindrome with the reference pairs spread towards the quarter points (1:2 with four reference fingers is BBAABBBBAABB). Where both pair counts are odd, one output pair is split into lone units at the two row ends (1:1 with two fingers is BAAB). Interdigitated spreads the reference pairs evenly without the symmetry. A common-centroid cell needs an even number of reference fingers.
+
+A cascode stack puts the source device next to the source strip and the cascode next to the drain strip, with an uncontacted 210 nm strip of shared diffusion between them, so each stack is source, gate G, inner node, gate GC, drain. The inner nodes of different stacks are not joined, and the SPICE view gives each one its own net (X1, X2 and so on). Source gates join below the row and cascode gates above it. The low-voltage cascode mirror (`lv_mirror`) is two stack devices in one row, laid out by the same patterns as `mirror`, with IN tied to the source devices' gates at the right row end. Its cascode gate GC is biased from outside.
+
 The body is contacted by a tap ring (`ring = ptap` or `ntap`, matching the body) or, with `ring = none`, by a tap strip under every row, since every diffusion must lie within 15 um of a tap. A `guard_ring` cell adds a second ring of its own net around another cell: an n-tap ring in an n-well band around n-channel devices, or a p-tap ring around an n-well.
 
-The sweep in `tests/cases/primitives_sweep.yaml` is the list of cells that sign-off judges.
+The sweep in `tests/cases/primitives_sweep.yaml` is the list of cells that sign-off and the own checks judge (31 cells).
+
+## Benches
+
+Sign-off runs each bench on the extracted netlist of its cell at all 15 corners (tt, ff, ss, sf and fs at -40, 27 and 125 C).
+
+| Bench | Cell | Setup | Row | Limit | Worst of 15 corners |
+|---|---|---|---|---|---|
+| `benches/pair_offset.sp` | `dp_lvt_cc_f10` | 2.5 uA tail, gates at 0.9 V, drains at 0.4 V, input swept by +-0.5 mV | `pair_offset` | 0.5 mV | 0.0057 mV at fs_125 |
+| `benches/mirror_ratio.sp` | `mir_nfet_cc_1to4` (R and C extracted) | 1 uA into IN, OUT held at the voltage of IN | `mirror_ratio` | 1 % | 0.0073 % at ff_m40 |
+
+The worst figures are from `signoff run signoff/primitives.toml -v` on the commit that added the mirror. The mirror's error is the drop on its source bus, which is why it is extracted with wire resistance. With capacitance only, `signoff sim signoff/primitives.toml mirror --corner tt_27` read 7e-11 %.
+
+## Own checks
+
+Sign-off owns DRC, LVS, extraction, the LEF abstract and the specification rows. `make check` adds what sign-off does not judge. The centroid and guard-ring checks read the GDS with KLayout's Python module, flatten it and extract every MOS gate with its nets, much as the kit's LVS deck does (`pfet_01v8_lvt` is a p-channel gate under lvtn). What they expect comes from each cell's parameters, never from the drawing: a `diff_pair`, `mirror` or `lv_mirror` declares one or two matched groups, and every ring parameter declares a ring on its net (B, or the `guard_ring` cell's own net).
+
+| Check | Fails on |
+|---|---|
+| `cuplay.checks.view_size` | a GDS, SPICE or LEF view over 51,200 bytes, or missing |
+| `cuplay.checks.centroid` | a member of a matched group found with a different finger count or device type, or not at all; gate-area centroids of two members of a common-centroid group more than one 5 nm grid step apart in x or y; a row holding a member without a shorted dummy gate at each end; a GDS that is missing or unreadable |
+| `cuplay.checks.guard_ring` | a ring not found (no tap of its kind and implant around all the cell's gates); a ring that is not one polygon with exactly one hole (an open loop); a gate outside the hole; an edge-to-edge gap of more than 2 um between licons along the ring's centre line; a ring tap not on its labelled net (floating); a ring that is not a plain rectangular band, whose contact spacing it cannot measure; a GDS that is missing or unreadable |
+
+Members are found by their nets. A finger in a cascode stack is traced through the unlabelled inner node to the labelled nets at the ends of the stack, so the reference and output sides of an `lv_mirror` are told apart. Interdigitated groups are checked for members and dummies but not for centroids. A planted fault (`tests/faults/guard_ring_segment.patch`, one side of every `guard_ring` cell's ring left out) must make `make check` report an open loop, and sign-off's faults check runs it.
 
 ## Views
 
