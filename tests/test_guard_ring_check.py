@@ -217,20 +217,14 @@ def sweep_cell(name):
     """Generator output for one cell of the primitives sweep, with its declaration."""
     from pathlib import Path
 
-    from cuplay import primitives
-    from cuplay.build import load_sweep
+    from cuplay.build import draw
     from cuplay.checks.declared import declare
 
-    points = load_sweep(Path(__file__).resolve().parents[1] / "tests/cases/primitives_sweep.yaml")
-    cells, found = {}, {}
-    for generator, point in points:
-        if generator == "guard_ring":
-            cells[point.name] = primitives.guard_ring(point, cells[point.around])
-        else:
-            cells[point.name] = primitives.GENERATORS[generator](point)
+    found = {}
+    for generator, point, cell in draw(Path(__file__).resolve().parents[1] / "tests/cases/primitives_sweep.yaml"):
         found[point.name] = declare(generator, point, found)
         if point.name == name:
-            return cells[name], found[name]
+            return cell, found[name]
     raise KeyError(name)
 
 

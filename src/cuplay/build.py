@@ -51,11 +51,8 @@ def load_sweep(path):
     return points
 
 
-def build(sweep, out):
-    out = Path(out)
-    for folder in ("gds", "spice", "lef"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
-    areas = {}
+def draw(sweep):
+    """Every cell of a sweep file, drawn in its order, as (generator, point, cell)."""
     cells = {}
     for generator, point in load_sweep(sweep):
         if generator == "guard_ring":
@@ -68,6 +65,15 @@ def build(sweep, out):
         else:
             cell = primitives.GENERATORS[generator](point)
         cells[cell.name] = cell
+        yield generator, point, cell
+
+
+def build(sweep, out):
+    out = Path(out)
+    for folder in ("gds", "spice", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    areas = {}
+    for _, _, cell in draw(sweep):
         cell.to_gds(out / "gds" / f"{cell.name}.gds")
         (out / "spice" / f"{cell.name}.spice").write_text(views.spice(cell, Path(sweep).as_posix()))
         (out / "lef" / f"{cell.name}.lef").write_text(views.lef(cell, Path(sweep).as_posix()))

@@ -1,8 +1,7 @@
 """KLayout extraction shared by the own checks: MOS gates with their nets, and nets by label.
 
-The layout is read and flattened; devices are recognised as in the kit's LVS deck:
-gate = poly over diffusion, nfet_01v8 outside n-well, pfet_01v8 inside, pfet_01v8_lvt
-inside and under lvtn."""
+The layout is read and flattened. A gate is poly over diffusion: nfet_01v8 outside the
+n-well, pfet_01v8 inside it, pfet_01v8_lvt inside it and under lvtn."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -159,9 +158,6 @@ class Extraction:
         """Name of the net of `layer` at point (x, y) nm, or None where nothing is drawn."""
         net = self.l2n.probe_net(self.layer[layer], kdb.DPoint(x / 1000, y / 1000))
         return None if net is None else _net_name(net)
-
-    def label_nets(self):
-        return {net.name for net in self.circuit.each_net() if net.name}
 
 
 def _net_name(net):

@@ -58,7 +58,7 @@ The worst figures are from `signoff run signoff/primitives.toml -v` on the commi
 
 ## Own checks
 
-Sign-off owns DRC, LVS, extraction, the LEF abstract and the specification rows. `make check` adds what sign-off does not judge. The centroid and guard-ring checks read the GDS with KLayout's Python module, flatten it and extract every MOS gate with its nets, much as the kit's LVS deck does (`pfet_01v8_lvt` is a p-channel gate under lvtn). What they expect comes from each cell's parameters, never from the drawing: a `diff_pair`, `mirror` or `lv_mirror` declares one or two matched groups, and every ring parameter declares a ring on its net (B, or the `guard_ring` cell's own net).
+Sign-off owns DRC, LVS, extraction, the LEF abstract and the specification rows. `make check` adds what sign-off does not judge. The centroid and guard-ring checks read the GDS with KLayout's Python module, flatten it and extract every MOS gate with its nets by KLayout netlist extraction (`pfet_01v8_lvt` is a p-channel gate under lvtn). What they expect comes from each cell's parameters, never from the drawing: a `diff_pair`, `mirror` or `lv_mirror` declares one or two matched groups, and every ring parameter declares a ring on its net (B, or the `guard_ring` cell's own net).
 
 | Check | Fails on |
 |---|---|
