@@ -1,11 +1,11 @@
-# cuplay: make (views), make test (pytest, views, own checks, sign-off, pending list)
+# cuplay: make (views), make test (tables, sizing, pytest, views, own checks, sign-off, pending list)
 
 PYTHON ?= python3
 VENV := .venv
 PY := PYTHONPATH=src $(VENV)/bin/python
 SWEEP := tests/cases/primitives_sweep.yaml
 
-.PHONY: all venv views check update-views signoff test clean
+.PHONY: all venv views check update-views signoff lut size update-sizing test clean
 
 all: views
 
@@ -37,7 +37,24 @@ update-views: views
 signoff: views
 	signoff run signoff/primitives.toml
 
+# gm/ID tables at the 15 corners, rebuilt when the characteriser or the corners change
+build/lut/done: src/cuplay/sizing/lut.py src/cuplay/sizing/ngspice.py signoff/fc_ota.limits.toml | venv
+	$(PY) -m cuplay.sizing.lut --out build/lut
+	touch $@
+
+lut: venv build/lut/done
+
+size: lut
+	$(PY) -m cuplay.blocks.fc_ota.sizing --out build/size
+
+# the committed report; make test compares it with the one just built
+update-sizing: size
+	cp build/size/fc_ota_sizing.rst doc/fc_ota_sizing.rst
+
 test: venv
+	$(MAKE) size
+	cmp build/size/fc_ota_sizing.rst doc/fc_ota_sizing.rst || \
+		{ echo "doc/fc_ota_sizing.rst differs from the report just built (make update-sizing)"; exit 1; }
 	$(PY) -m pytest -q
 	$(MAKE) check
 	status=0; signoff run signoff/primitives.toml -v || status=$$?; \

@@ -8,9 +8,9 @@ devices, and every fix it asked for is already carried in the plan
 (architecture) and in the locked specification. We keep the findings here with
 the test or run that will show each fix holds, and with where that test stands.
 
-The library holds its first primitive cells (transistor, differential pair,
-mirror, cascode stack and guard ring). There is no OTA, no sizing and no OTA bench yet, and most
-covering tests are therefore not built. Each of them is held by a row of the
+The library holds the primitive cells, the gm/ID tables and the OTA's sizing
+procedure, whose report (fc_ota sizing) predicts each row at the 15 corners. There is no OTA netlist and no OTA bench yet, and most covering tests
+are therefore not built. Each of them is held by a row of the
 pending list, which the table names. A finding is closed when its test passes
 and the row is removed.
 
@@ -40,9 +40,11 @@ Findings
        kept short (W/L 100 to 200 at L = 0.5 um) and each sense resistor is a
        chain of short devices.
      - ``step_large`` and ``loop_dm`` at every corner against the sizing
-       prediction. Held by ``cuplay:sizing:gmid``,
-       ``cuplay:bench:step_large`` and ``cuplay:bench:loop_dm``.
-     - Not built yet
+       prediction. The prediction is ``make size``, whose Co counts the
+       gate and resistor end capacitance (1.23 to 1.25 pF, slew load 1.31
+       to 1.34 pF). The benches are held by ``cuplay:bench:step_large`` and
+       ``cuplay:bench:loop_dm``.
+     - Prediction built. Benches not built yet
    * - 2
      - Every bias current is V/R in ``res_xhigh_po``, whose temperature
        coefficient ngspice drops (147.3 kOhm at -40, 27 and 125 C). On silicon
@@ -160,8 +162,9 @@ Findings
        sizing reads its limits from the locked file.
      - Generator parameter tests in ``tests/test_params.py`` (the
        ``test_refuses_`` functions). The limits side is held by
-       ``cuplay:sizing:gmid``.
-     - Generator side covered. Sizing not built yet
+       ``make size``, whose YAML refuses a limit by name
+       (``tests/test_sizing.py``) and reads every bound from the locked file.
+     - Covered
    * - 13
      - The sinks set the noise at 100 kHz. One W = 2 um, L = 4 um sink gave
        61 nV/rtHz at its gate, about 81 nV/rtHz at the input from the two,
@@ -170,8 +173,9 @@ Findings
      - The sinks are sized for noise at their real Vds, with their area and
        gate capacitance counted.
      - ``noise`` with its ranked contributor list (a stretch row). Held by
-       ``cuplay:bench:noise`` and ``cuplay:sizing:gmid``.
-     - Not built yet
+       ``cuplay:bench:noise``. The sizing predicts 77 to 111 nV/rtHz with the
+       sinks sized for gain, so the stretch row is expected to miss.
+     - Prediction built. Bench not built yet
    * - 14
      - The lvt pair's gm/ID at fs 125 C is 13.9 (W = 100 um, L = 0.5 um,
        1.8 uA) rather than 16 to 17, because the fast PMOS conducts at 0.02 V
@@ -184,8 +188,10 @@ Findings
        second review shows that a resistor-set tail closes this window on
        silicon.
      - The sizing budget at every corner and ``loop_dm`` at ``fs_125``. Held
-       by ``cuplay:sizing:gmid`` and ``cuplay:bench:loop_dm``.
-     - Not built yet
+       by ``cuplay:bench:loop_dm``. ``make size`` shows the tail inside its
+       window at all 15 corners, 3.66 uA at ``fs_125`` against a floor of
+       3.31 uA.
+     - Prediction built. Bench not built yet
 
 
 Second review
@@ -271,10 +277,13 @@ The bias therefore follows these rules.
 
 Because the MOS models carry mobility and threshold over temperature, a
 triode-MOS reference is judged by sign-off much as it will behave on silicon,
-and its process spread shows up across the 15 corners. Whether it meets the
-window's spread is not known yet, and the sizing step has to show it. Until
-the bias is built, the case stays on the pending list under
-``cuplay:sizing:gmid`` and ``cuplay:rstudy:*``.
+and its process spread shows up across the 15 corners. The sizing report
+(fc_ota sizing, section Budget at every corner) shows the tail of the
+resistor-free reference inside the window at every corner, from 2.94 uA at
+``ss_m40`` to 3.81 uA at ``ff_27``. No resistor lies in the tail's path, so
+the column with the coefficient applied equals the flat one, and the report
+applies the coefficient to the sense resistors and the divider instead. The
+resistor study itself stays on the pending list under ``cuplay:rstudy:*``.
 
 Case 2. Access inside the extracted block
 -----------------------------------------

@@ -1,0 +1,1 @@
+"""Analog blocks built from the primitives."""

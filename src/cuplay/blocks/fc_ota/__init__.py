@@ -1,0 +1,1 @@
+"""Folded-cascode OTA: specification, sizing and netlist."""

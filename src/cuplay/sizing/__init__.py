@@ -1,0 +1,1 @@
+"""Device sizing data: gm/ID lookup tables of the kit's transistors."""

@@ -1,0 +1,55 @@
+"""One ngspice run in a folder of its own, with the settings sign-off uses."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimError(Exception):
+    pass
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set; the simulation needs the sky130A models")
+    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise SimError(f"no sky130 model library at {library}")
+    return library
+
+
+def run(folder, lines, name, timeout, stale=()):
+    """Write `lines` to folder/run.sp, run ngspice there and return its output. An exit code,
+    an error line or a time-out raises SimError naming the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in (*stale, "run.log"):
+        (folder / old).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except FileNotFoundError as error:
+        raise SimError(f"{name}: ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"{name}: ngspice ran past {timeout} s in {folder}") from error
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines()
+              if re.search(r"\berror\b|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = f": {errors[0]}" if errors else ""
+        raise SimError(f"{name}: ngspice exit {result.returncode}, {len(errors)} error lines{detail} "
+                       f"(see {folder / 'run.log'})")
+    return output

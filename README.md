@@ -8,8 +8,11 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 |---|---|
 | `make` | creates the virtual environment in `.venv` and builds every view of the sweep under `build/` |
 | `make check` | builds the views and runs the four own checks below over every sweep cell; fails if any of them fails |
-| `make test` | pytest, `make check`, `signoff run signoff/primitives.toml` whole, and `signoff/pending` printed last; fails when a check or sign-off fails |
+| `make lut` | characterises the gm/ID tables of the three MOS devices at the 15 corners in ngspice, under `build/lut/` |
+| `make size` | sizes `fc_ota` from `specs/fc_ota.yaml`, the locked limits and the tables; writes `build/size/fc_ota.json` and the report |
+| `make test` | `make size`, the committed sizing report compared with the one just built, pytest, `make check`, `signoff run signoff/primitives.toml` whole, and `signoff/pending` printed last; fails when any of them fails |
 | `make update-views` | copies the built SPICE and LEF views into `views/`, where they are committed |
+| `make update-sizing` | copies the built sizing report to `doc/fc_ota_sizing.rst`, where it is committed |
 
 `make test` needs the sign-off command `signoff` on the PATH, together with the tools it runs (Magic, Netgen, KLayout, ngspice) and the SKY130 kit under `$PDK_ROOT`. The project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, and that list holds every part, bench and fault that is not built or not met yet.
 
@@ -20,12 +23,12 @@ The Python packages are gdstk, NumPy, pydantic, PyYAML, klayout and pytest, all 
 | Device | Use |
 |---|---|
 | `nfet_01v8`, `pfet_01v8` | every MOS device but the OTA's input pair |
-| `pfet_01v8_lvt` | the OTA's input pair |
+| `pfet_01v8_lvt` | the OTA's input pair, its PMOS cascodes and their bias diodes |
 | `res_xhigh_po` (0.35, 0.69, 1.41, 2.85 and 5.73 um) | the OTA's common-mode sense resistors and VCM divider |
 | `cap_mim_m3_1` | the sense resistors' bypass capacitors |
 | `pnp_05v5` (emitter 0.68 or 3.4 um square) | the 1:8 array for the next release's PTAT bias |
 
-The generators know three MOS devices and three passive or bipolar ones. The MOS list is extended by `pfet_01v8_lvt` because the standard `pfet_01v8` needs about 1 V of source-gate voltage at 1.25 uA at sf and -40 C, which leaves the tail source no headroom with the input common mode at 0.9 V. The low-threshold device needs about 0.6 V there. Both figures are the plan's single-device ngspice runs (cuplay architecture, section Circuit). L and W per finger are held inside the kit's model bins: L from 0.15 um (0.35 um for the lvt device) to 20 um and W from 0.42 um, all on the 5 nm grid. W per finger stops at 12 um with a tap strip and at 24 um with a ring, so that every diffusion lies within 15 um of a tap (rule LU.2).
+The generators know three MOS devices and three passive or bipolar ones. The MOS list is extended by `pfet_01v8_lvt` because the standard `pfet_01v8` needs about 1 V of source-gate voltage at 1.25 uA at sf and -40 C, which leaves the tail source no headroom with the input common mode at 0.9 V. The low-threshold device needs about 0.6 V there. The PMOS cascodes use it for the same reason: at gm/ID 15 and L = 1 um the standard device needs 1.27 V at ss and -40 C (the gm/ID tables), and a two-diode bias stack of such devices does not fit in 1.8 V. Both figures are the plan's single-device ngspice runs (cuplay architecture, section Circuit). L and W per finger are held inside the kit's model bins: L from 0.15 um (0.35 um for the lvt device) to 20 um and W from 0.42 um, all on the 5 nm grid. W per finger stops at 12 um with a tap strip and at 24 um with a ring, so that every diffusion lies within 15 um of a tap (rule LU.2).
 
 ## Primitives
 
@@ -95,3 +98,51 @@ Members are found by their nets. A finger in a cascode stack is traced through t
 ## Views
 
 Each cell has one file per view (GDS, SPICE, LEF), and each file must be at most 50 KB (51,200 bytes), which `make check` enforces on every view of every sweep cell. The GDS stays small through hierarchy. Each contact and via kind is a cell of one cut, placed as an array. A source or drain strip, with its contacts, li and met1, is drawn once per kind and placed at every strip of that kind, a multi-row transistor places one row cell as a column, and a guard ring places the cell it wraps. Labels and pin shapes are drawn in the top cell only. Sign-off flattens the layout before DRC and LVS, so both judge the same shapes as a flat drawing would. The sweep's largest cell by area, `lvt_w10_l0p5_f10_m4` (40 fingers in four rows), is 7.2 KB of GDS from `make views`, and 254 KB once flattened and written again by KLayout's Python module.
+
+## Sizing
+
+`fc_ota` is sized by gm/ID from lookup tables, because most of its devices sit in weak or moderate inversion, where square-law formulas fail.
+
+### Lookup tables
+
+`make lut` (`cuplay.sizing.lut`) characterises each MOS device in ngspice with the kit's combined library, at the 15 corners of `signoff/fc_ota.limits.toml`. Each table is one device at one corner, `build/lut/DEVICE/CORNER.npz`.
+
+| Axis | Points |
+|---|---|
+| device, W per finger | `nfet_01v8` 2 um, `pfet_01v8` 2 um, `pfet_01v8_lvt` 6 um, one finger |
+| L | 0.15 (0.35 for lvt), 0.25, 0.5, 1, 2, 4, 8 um |
+| VGS | 0 to 1.8 V in 10 mV steps |
+| VDS | 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8 V |
+| VSB | 0, 0.2, 0.4, 0.7 V |
+| noise grid | VDS 0.2, 0.6, 1.2 V, VSB 0 and 0.4 V, VGS in 20 mV steps |
+
+Each point stores ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, Vth and Vdsat, and the noise grid stores the channel thermal and flicker drain-current densities per um of W (flicker at 1 kHz and 100 kHz). Voltages and currents of the p-channel devices are stored as magnitudes. The noise of every device comes from one `.noise` run, because each device's drain current passes through its own 0 V source into a chain of noiseless current-controlled sources, so each device's own contribution is its drain-current noise. Cdd has no junction part, since the kit's subcircuits default AD and PD to 0.
+
+`lut.load(device, corner).at(l, vds, vsb, vgs=... | gm_id=... | id_w=...)` interpolates linearly in VGS, VDS and VSB and in log L. A gm/ID query is solved on the branch above the gm/ID peak. `noise(...)` reads the noise grid the same way. A query outside a table is refused with the value and the range named, and so is a missing, garbled or mislabelled table.
+
+`tests/test_lut.py` compares one point of each device with a direct ngspice operating point (within 2 %), checks the largest gm/ID at 27 C against 1/UT = 38.66 /V and 1/(1.6 UT) = 24.16 /V, and checks the noise chain against a 1 kOhm resistor's 4kT/R.
+
+### Sizing procedure
+
+`make size` (`cuplay.blocks.fc_ota.sizing`) reads `specs/fc_ota.yaml` (supply, load, VCM, load parts and design margins) and the limits from the locked file. The YAML holds no limit, and a key named like a row or figure of the specification is refused. It writes `build/size/fc_ota.json` (sizes, every device with its nets, the budget and the operating points at every corner) and the report `doc/fc_ota_sizing.rst`, which `make update-sizing` copies and `make test` compares with the committed copy.
+
+The tail mirrors a resistor-free self-biased reference of the self-cascode kind. A PMOS self-cascode (REF1 in triode, REF2 diode-connected) takes the source-gate difference of a 1:8 PMOS pair (REF4, REF3) across its triode device, and an NMOS 1:1 mirror closes the loop, so each branch carries about 0.14 to 0.17 uA. Its current is a loop solution, so it is never read from the tables: at each corner the sized reference, with the tail and a replica of the pair on it, is run in ngspice from a 10 us supply ramp and read 50 us later, and then solved as an operating point. The start-up's sense device (STARTUP2) is gated from REFA with its source on BIASN, so it conducts only while REFA sits high and BIASN low, which is the off state. Its pull-up (STARTUP1) is a small copy from BIASP that holds the injector (STARTUP3) off once the loop runs.
+
+The procedure sizes the pair at gm/ID 20, the NMOS cascodes at gm/ID 20 and the lvt PMOS cascodes at gm/ID 15, all at tt and 27 C. The tail count is the smallest that puts the tail over the slew and bandwidth floors at every corner, the sense chains are the fewest segments that hold the gain margin at every corner, and the CMFB pair and share lengths are picked from a short list for the common-mode phase margin. The report gives the budget of the plan at each corner (Co with the input gate and the resistor end, slew, UGB, supply, the tail window, gain from each corner's Rout, a phase-margin estimate, noise at 100 kHz), the common-mode loop's pole, unity-gain frequency, margin and error, the tripled-tail fault's supply current, the operating point of every transistor at tt and 27 C and an area estimate. These are predictions, not sign-off figures.
+
+The run of `make size` on the commit that added the sizing gave these worst figures over the 15 corners.
+
+| Figure | Limit | Predicted worst |
+|---|---|---|
+| tail | inside its window | 2.94 uA at ss_m40 (floor 2.88), 3.81 uA at ff_27 (ceiling 3.98) |
+| supply current | 10 uA | 9.10 uA at ff_27 |
+| gain | 60 dB | 63.0 dB at fs_125, 61.9 dB with the resistor coefficient applied |
+| UGB | 3 MHz | 3.49 MHz at fs_125 |
+| slew rate | 2 V/us | 2.25 V/us at ss_m40 |
+| common-mode phase margin | 45 degrees | 57.0 degrees at ss_m40 |
+| common-mode error | 20 mV | 6.3 mV at sf_125 |
+| tripled-tail supply | must exceed 10 uA | 10.26 to 13.17 uA |
+| noise at 100 kHz (stretch) | 50 nV/rtHz | 111 nV/rtHz at fs_125 (the sinks, sized for gain) |
+| area (stretch) | 20000 um2 | about 43500 um2, 35300 of it sense and divider chains |
+
+The phase-margin estimate (76 to 79 degrees) counts the folding node only, with an estimated junction and wiring load, so it reads high.
