@@ -9,16 +9,12 @@ from pathlib import Path
 
 import pytest
 
+from cuplay.sizing import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # same settings as sign-off's init file
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+SPICEINIT = ngspice.SPICEINIT
 
 # a guard against a hung run, far above the few seconds a run takes
 TIMEOUT_SECONDS = 300
