@@ -246,3 +246,11 @@ def test_every_device_is_a_kit_device(built):
         if device["kind"] == "mos":
             assert device["model"] in kinds["mos"]
             assert 0.15 <= device["l"] <= 20 and device["w"] >= 0.42
+
+
+def test_dead_reference_fails(tmp_path, monkeypatch):
+    figures = {name: 1.0 for name in reference.FIGURES} | {"branch_ua": 0.0}
+    monkeypatch.setattr(ngspice, "run", lambda *args: "\n".join(f"{k} = {v}" for k, v in figures.items()))
+    corner = {"name": "tt_27", "process": "tt", "temp": 27}
+    with pytest.raises(ngspice.SimError, match="reference is off"):
+        reference.run_corner(corner, tmp_path, 44, (6, 0.5, 13), 1.8, 0.9, 0.4, "nokit.lib")

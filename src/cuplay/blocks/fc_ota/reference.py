@@ -1,10 +1,4 @@
-"""The resistor-free self-biased reference and its direct ngspice run at each corner.
-
-A PMOS self-cascode (REF1 in triode from VDD, REF2 saturated and diode-connected, one gate)
-carries two branch currents. The 1:8 PMOS pair REF4:REF3 puts the difference of their
-source-gate voltages, about n UT ln 8, across REF1, and the NMOS mirror REF5-REF7 forces equal
-branches. The current follows the PMOS specific current, so it moves little with process.
-"""
+"""The resistor-free self-biased reference of fc_ota and its direct ngspice run at each corner."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -120,6 +114,9 @@ def run_corner(corner, folder, tail, pair, vdd, vcm, fold, library):
     output = ngspice.run(Path(folder) / name, deck(corner, library, tail, pair, vdd, vcm, fold), name,
                          TIMEOUT_SECONDS)
     values = parse(output, name)
+    if values["branch_ua"] < 0.01 or values["tail_op_ua"] < 0.01:
+        raise ngspice.SimError(f"{name}: the reference is off (branch {values['branch_ua']:g} uA, "
+                               f"tail at the operating point {values['tail_op_ua']:g} uA)")
     nodes = {key[2:]: value for key, value in values.items() if key.startswith("v_")}
     return Run(corner["name"], values["tail_ua"], values["tail_op_ua"], values["branch_ua"],
                values["startup_na"], values["supply_ua"], nodes)

@@ -1,11 +1,4 @@
-"""gm/ID sizing of fc_ota from the lookup tables, and its budget at every corner.
-
-    python -m cuplay.blocks.fc_ota.sizing --out build/size
-
-The tail follows the reference, whose current is a loop solution, so each corner's tail comes
-from a direct ngspice run of the sized reference (reference.py). Everything else is read from
-the tables at the bias that run gives.
-"""
+"""gm/ID sizing of fc_ota from the lookup tables, and its budget at every corner."""
 
 import argparse
 import json
@@ -204,7 +197,7 @@ def evaluate(ctx, corner, run, sizes):
     group = {device.name: device for device in devices(sizes) if isinstance(device, Mos)}
     vdd, vcm = design.supply_v, design.vcm_v
     biasp, biasn = run.nodes["biasp"], run.nodes["biasn"]
-    unit_n = -run.branch_ua * 1e-6 if run.branch_ua < 0 else run.branch_ua * 1e-6
+    unit_n = run.branch_ua * 1e-6
     unit_p = unit_n / reference.PAIR_UNITS
     tail = run.tail_ua * 1e-6
     vsg_mirror = vdd - biasp
@@ -406,7 +399,7 @@ def choose(ctx, run, tail_units, cmfb):
     tables = ctx.tables[DESIGN_CORNER]
     tn, tp, tl = tables["nfet_01v8"], tables["pfet_01v8"], tables["pfet_01v8_lvt"]
     vcm = design.vcm_v
-    unit_n = abs(run.branch_ua) * 1e-6
+    unit_n = run.branch_ua * 1e-6
     unit_p = unit_n / reference.PAIR_UNITS
     tail = run.tail_ua * 1e-6
     top = tail_units // 2 * unit_p
@@ -420,7 +413,7 @@ def choose(ctx, run, tail_units, cmfb):
 
     # bias stacks: top diodes at the cascodes' current density, bottom diodes set at the hot corner
     hot = ctx.tables[HOT_CORNER]
-    hot_unit_n = abs(ctx.hot_run.branch_ua) * 1e-6
+    hot_unit_n = ctx.hot_run.branch_ua * 1e-6
     hot_unit_p = hot_unit_n / reference.PAIR_UNITS
     vbn_top_w = _grid(FINGER * ncas_fingers * unit_p / top)
     vbp_bottom_w = _grid(LVT_FINGER * pcas_fingers * unit_n / top)
