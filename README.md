@@ -138,7 +138,7 @@ The run of `make size` on the commit that added the sizing gave these worst figu
 | supply current | 10 uA | 9.10 uA at ff_27 |
 | gain | 60 dB | 63.0 dB at fs_125, 61.9 dB with the resistor coefficient applied |
 | UGB | 3 MHz | 3.49 MHz at fs_125 |
-| slew rate | 2 V/us | 2.25 V/us at ss_m40 |
+| slew rate | 2 V/us | 2.24 V/us at ss_m40 |
 | common-mode phase margin | 45 degrees | 57.0 degrees at ss_m40 |
 | common-mode error | 20 mV | 6.3 mV at sf_125 |
 | tripled-tail supply | must exceed 10 uA | 10.26 to 13.17 uA |
