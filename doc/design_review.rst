@@ -42,7 +42,8 @@ Findings
      - ``step_large`` and ``loop_dm`` at every corner against the sizing
        prediction. The prediction is ``make size``, whose Co counts the
        gate and resistor end capacitance (1.23 to 1.25 pF, slew load 1.31
-       to 1.34 pF). The benches are held by ``cuplay:bench:step_large`` and
+       to 1.35 pF over the 15 corners in the run that added the sizing).
+       The benches are held by ``cuplay:bench:step_large`` and
        ``cuplay:bench:loop_dm``.
      - Prediction built. Benches not built yet
    * - 2

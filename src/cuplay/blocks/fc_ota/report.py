@@ -2,8 +2,6 @@
 
 from .devices import SEGMENT_LENGTH, SEGMENT_WIDTH
 
-DESIGN_CORNER = "tt_27"
-
 # (figure in the budget, limits figure, side, margin field or None, unit, stretch)
 CLOSURE = [
     ("supply_ua", "op.idd_ua", "max", "supply_current_ua", "uA", False),
@@ -179,7 +177,7 @@ def render(result, design, limits):
             "From the tables at the bias of the reference run. The second device of each pair (M2, M4,",
             "M6, M8, M10) matches the first. The start-up devices are off and are not listed.", ""]
     op_rows = []
-    for name, op in budgets[DESIGN_CORNER]["ops"].items():
+    for name, op in budgets[result["design_corner"]]["ops"].items():
         op_rows.append([name, _f(op["vds"]), _f(op["vgs"]), _f(op["veff"]), _f(op["id"] * 1e6),
                         _f(op["gm"] * 1e6), _f(op["gds"] * 1e9), _f(op["gm_id"], 3), _f(op["w_over_l"])])
     out += _table(["Device", "Vds (V)", "Vgs (V)", "Veff (V)", "Id (uA)", "gm (uS)", "gds (nS)", "gm/ID",

@@ -496,7 +496,8 @@ def size(design, limits, lut_folder, run_folder, jobs):
         tail_units, pair_fingers = wanted, sizes["pair_fingers"]
     else:
         raise SizingError(f"the tail did not settle in {PASSES} passes: {history}")
-    return {"sizes": sizes, "budgets": budgets, "passes": history, "area": area(sizes),
+    return {"design_corner": DESIGN_CORNER, "sizes": sizes, "budgets": budgets, "passes": history,
+            "area": area(sizes),
             "devices": [record(device) for device in devices(sizes)]}
 
 
