@@ -19,13 +19,14 @@ venv: $(VENV)/.installed
 views: venv
 	$(PY) -m cuplay.build $(SWEEP) --out build
 
-# view size, pins across views, matched-group centroids and dummies, guard rings; all run before the verdict
+# view size, pins across views, matched-group centroids and dummies, guard rings, implants; all run before the verdict
 check: views
 	status=0; \
 	$(PY) -m cuplay.checks.view_size $(SWEEP) --built build || status=1; \
 	$(PY) -m cuplay.checks.pins $(SWEEP) --built build || status=1; \
 	$(PY) -m cuplay.checks.centroid $(SWEEP) --built build || status=1; \
 	$(PY) -m cuplay.checks.guard_ring $(SWEEP) --built build || status=1; \
+	$(PY) -m cuplay.checks.implant $(SWEEP) --built build || status=1; \
 	exit $$status
 
 # committed SPICE and LEF views; sign-off's rebuilt check compares them with build/

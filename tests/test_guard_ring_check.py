@@ -6,16 +6,12 @@ import pytest
 from cuplay import tech
 from cuplay.checks import guard_ring
 from cuplay.checks.declared import Declared, Ring
+from drawing import rect, write
 
 CUT = 170
 BAND = 410
 HOLE = (0, 0, 8000, 6000)
 SIDES = ("bottom", "top", "left", "right")
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    number, datatype = tech.LAYERS[layer]
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
 
 def row(*gaps, start=170, stop=7830):
@@ -61,15 +57,6 @@ def nfet(cell, x, y):
     rect(cell, "diff", x, y, x + 1000, y + 1000)
     rect(cell, "nsdm", x - 125, y - 125, x + 1125, y + 1125)
     rect(cell, "poly", x + 450, y - 200, x + 600, y + 1200)
-
-
-def write(tmp_path, draw, name="a"):
-    library = gdstk.Library(unit=1e-9, precision=1e-9)
-    cell = library.new_cell(name)
-    draw(cell)
-    path = tmp_path / f"{name}.gds"
-    library.write_gds(path)
-    return path
 
 
 def declared(*rings):
@@ -124,6 +111,48 @@ def test_deleted_side_is_an_open_loop(tmp_path):
 def test_gate_outside_the_loop(tmp_path):
     faults = check(tmp_path, lambda c: (ring(c), nfet(c, 3000, 2000), nfet(c, 7650, 2000))).faults
     assert faults == ["ptap ring B: device outside the loop: nfet_01v8 gate at (8.175, 2.500) um"]
+
+
+def resistor(cell, x, y):
+    """One res_xhigh_po body (x, y) to (x + 350, y + 2000), heads beyond."""
+    rect(cell, "poly", x, y - 500, x + 350, y + 2500)
+    rect(cell, "poly_res", x, y, x + 350, y + 2000)
+
+
+@pytest.mark.parametrize("x, fault", [
+    (3000, None),
+    (7800, "ptap ring B: device outside the loop: resistor body at (7.975, 3.000) um")])
+def test_ring_round_resistor_bodies(tmp_path, x, fault):
+    faults = check(tmp_path, lambda c: (ring(c), resistor(c, 1000, 2000), resistor(c, x, 2000)),
+                   Ring("ptap", "B", "resistors")).faults
+    assert faults == ([fault] if fault else [])
+
+
+@pytest.mark.parametrize("x, fault", [
+    (3000, None),
+    (-300, "ptap ring B: device outside the loop: MiM unit at (0.700, 3.000) um")])
+def test_ring_round_mim_units(tmp_path, x, fault):
+    def draw(cell):
+        ring(cell)
+        rect(cell, "capm", x, 2000, x + 2000, 4000)
+    faults = check(tmp_path, draw, Ring("ptap", "B", "capacitors")).faults
+    assert faults == ([fault] if fault else [])
+
+
+@pytest.mark.parametrize("guards, what", [("resistors", "resistor body"), ("capacitors", "MiM unit"),
+                                          ("gates", "MOS gate")])
+def test_nothing_to_guard(tmp_path, guards, what):
+    faults = check(tmp_path, lambda c: ring(c), Ring("ptap", "B", guards)).faults
+    assert faults == [f"ptap ring B: no {what} in the cell to guard"]
+
+
+def test_passive_arrays_declare_their_rings():
+    from cuplay.checks.declared import declarations
+
+    rings = {d.name: d.rings for d in declarations("tests/cases/primitives_sweep.yaml")}
+    assert rings["res_chain_w5p73"] == (Ring("ptap", "B", "resistors"),)
+    assert rings["mim_bypass_100f"] == (Ring("ptap", "B", "capacitors"),)
+    assert rings["pnp_1to8_w0p68"] == ()
 
 
 def test_ring_with_a_stub_is_not_measured(tmp_path):
@@ -251,7 +280,9 @@ def delete_right_side(path, layer, rank):
 @pytest.mark.parametrize("name, layer, rank, ring", [
     ("dp_nfet_cc_f2", "psdm", 0, "ptap ring B"),
     ("gr_ptap_dp_lvt_id", "tap", 1, "ntap ring B"),
-    ("gr_ptap_dp_lvt_id", "tap", 0, "ptap ring GR")])
+    ("gr_ptap_dp_lvt_id", "tap", 0, "ptap ring GR"),
+    ("res_pair_w0p35_id", "tap", 0, "ptap ring B"),
+    ("mim_pair_cc", "tap", 0, "ptap ring B")])
 def test_sweep_cell_with_a_side_deleted(tmp_path, name, layer, rank, ring):
     cell, declared = sweep_cell(name)
     path = tmp_path / f"{name}.gds"

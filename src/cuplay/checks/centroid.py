@@ -4,13 +4,13 @@ dummy at both ends of every row that holds a member.
     python -m cuplay.checks.centroid tests/cases/primitives_sweep.yaml --built build
 """
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from itertools import combinations
 from pathlib import Path
 
 from .. import tech
+from . import arguments
 from ..build import SweepError
 from .declared import declarations
 from .extract import Extraction, LayoutError
@@ -148,10 +148,7 @@ def counted(number, noun):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cuplay.checks.centroid")
-    parser.add_argument("sweep")
-    parser.add_argument("--built", default="build")
-    args = parser.parse_args(argv)
+    args = arguments("centroid", argv)
     try:
         cells = declarations(args.sweep)
     except SweepError as error:

@@ -29,6 +29,7 @@ class Group:
 class Ring:
     kind: str               # "ptap" or "ntap"
     net: str
+    guards: str = "gates"   # what the loop must hold: "gates", "resistors" or "capacitors"
 
 
 @dataclass(frozen=True)
@@ -38,8 +39,8 @@ class Declared:
     rings: tuple
 
 
-# no MOS gates, so nothing for the centroid and guard-ring checks to find
-PASSIVES = {"resistor_array", "mim_array", "pnp_array"}
+# rings of the passive arrays, by what they hold; the PNP's p-tap is a mesh, not a ring
+PASSIVES = {"resistor_array": "resistors", "mim_array": "capacitors", "pnp_array": None}
 
 
 def _member(label, point, gate, ends, count):
@@ -54,7 +55,8 @@ def declare(generator, point, earlier):
         inner = earlier[point.around]
         return Declared(point.name, inner.groups, inner.rings + (Ring(point.kind, point.net),))
     if generator in PASSIVES:
-        return Declared(point.name, (), ())
+        guards = PASSIVES[generator]
+        return Declared(point.name, (), () if guards is None else (Ring(point.ring, "B", guards),))
     rings = () if point.ring == "none" else (Ring(point.ring, "B"),)
     groups = ()
     if generator == "diff_pair":

@@ -110,6 +110,9 @@ class Extraction:
             l2n.connect(layer[lower], layer[via])
             l2n.connect(layer[via], layer[upper])
         l2n.extract_netlist()
+        # marker layers, read for the ring check only
+        for name in ("poly_res", "capm"):
+            self.regions[name] = kdb.Region(self.top.begin_shapes_rec(self._index(*tech.LAYERS[name])))
         self.layer = layer
         self.circuit = l2n.netlist().circuit_by_name(self.top.name)
         if self.circuit is None:

@@ -1,32 +1,30 @@
-"""Every declared guard ring is a closed tap loop around all MOS gates of its cell, contacted
-at most 2 um apart along its centreline and tied to its declared net.
+"""Every declared guard ring is a closed tap loop around what it guards (all MOS gates of its
+cell, or a passive array's resistor bodies or MiM units), contacted at most 2 um apart along
+its centreline and tied to its declared net.
 
     python -m cuplay.checks.guard_ring tests/cases/primitives_sweep.yaml --built build
 """
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
+from . import arguments, um
 from ..build import SweepError
 from .declared import declarations
 from .extract import Extraction, LayoutError
 
 MAX_GAP_NM = 2000
 IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
+GUARDED = {"gates": "MOS gate", "resistors": "resistor body", "capacitors": "MiM unit"}
 
 
 @dataclass
 class Report:
     faults: list
     worst_gap_nm: float | None = None
-
-
-def um(nm):
-    return f"{nm / 1000:.3f}"
 
 
 def place(x, y):
@@ -39,12 +37,12 @@ def inspect(gds_path, declared):
     report = Report([])
     try:
         extraction = Extraction(gds_path)
-        gates = extraction.gates()
+        gates = extraction.gates() if any(ring.guards == "gates" for ring in declared.rings) else []
     except (LayoutError, RuntimeError) as error:
         report.faults = [f"{ring.kind} ring {ring.net}: cannot check: {error}" for ring in declared.rings]
         return report
     for ring in declared.rings:
-        messages, gap = _ring_faults(extraction, gates, ring)
+        messages, gap = _ring_faults(extraction, _guarded(extraction, gates, ring.guards), ring)
         report.faults += [f"{ring.kind} ring {ring.net}: {message}" for message in messages]
         if gap is not None and (report.worst_gap_nm is None or gap > report.worst_gap_nm):
             report.worst_gap_nm = gap
@@ -55,24 +53,39 @@ def faults(gds_path, declared):
     return inspect(gds_path, declared).faults
 
 
-def _ring_faults(extraction, gates, ring):
+def _guarded(extraction, gates, guards):
+    """(label, box in database units) of each shape the ring must hold."""
+    k = extraction.dbu_nm
+    if guards == "gates":
+        return [(f"{gate.model} gate", kdb.Box(*(round(v / k) for v in gate.box))) for gate in gates]
+    if guards == "resistors":
+        shapes = (extraction.regions["poly"] & extraction.regions["poly_res"]).merged()
+    elif guards == "capacitors":
+        shapes = extraction.regions["capm"].merged()
+    else:
+        return None
+    return [(GUARDED[guards], polygon.bbox()) for polygon in shapes.each()]
+
+
+def _ring_faults(extraction, targets, ring):
     if ring.kind not in IMPLANT:
         return [f"unknown ring kind {ring.kind!r}"], None
-    if not gates:
-        return ["no MOS gate in the cell to guard"], None
+    if targets is None:
+        return [f"unknown guarded kind {ring.guards!r}"], None
+    if not targets:
+        return [f"no {GUARDED[ring.guards]} in the cell to guard"], None
     k = extraction.dbu_nm
 
-    # gates to guard
-    gate_boxes = [kdb.Box(*(round(v / k) for v in gate.box)) for gate in gates]
+    # shapes to guard
     guarded = kdb.Box()
-    for box in gate_boxes:
-        guarded += box
+    for _, shape in targets:
+        guarded += shape
 
     # smallest tap loop of the kind around them
     taps = (extraction.regions["tap"] & extraction.regions[IMPLANT[ring.kind]]).merged(True, 0)
     candidates = [p for p in taps.each() if p.bbox().contains(guarded.p1) and p.bbox().contains(guarded.p2)]
     if not candidates:
-        return [f"ring not found: no {ring.kind} tap shape encloses the gates' extent "
+        return [f"ring not found: no {ring.kind} tap shape encloses the extent of every {GUARDED[ring.guards]} "
                 f"{place(guarded.left * k, guarded.bottom * k)} to {place(guarded.right * k, guarded.top * k)}"], None
     polygon = min(candidates, key=lambda p: (p.bbox().area(), p.bbox().left, p.bbox().bottom))
     box = polygon.bbox()
@@ -94,13 +107,12 @@ def _ring_faults(extraction, gates, ring):
         return found, None
     hole = kdb.Polygon(list(polygon.each_point_hole(0)))
 
-    # gates inside the hole
-    outside = [(gate, g) for gate, g in zip(gates, gate_boxes)
-               if not (kdb.Region(g) - kdb.Region(hole)).is_empty()]
+    # guarded shapes inside the hole
+    outside = [(label, shape) for label, shape in targets if not (kdb.Region(shape) - kdb.Region(hole)).is_empty()]
     if outside:
-        gate = outside[0][0]
+        label, shape = outside[0]
         more = f" and {len(outside) - 1} more" if len(outside) > 1 else ""
-        found.append(f"device outside the loop: {gate.model} gate at {place(gate.cx_nm, gate.cy_nm)}{more}")
+        found.append(f"device outside the loop: {label} at {place(shape.center().x * k, shape.center().y * k)}{more}")
 
     # contacts along the centreline
     shape = _rectangular(polygon, hole)
@@ -218,10 +230,7 @@ class Centreline:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cuplay.checks.guard_ring")
-    parser.add_argument("sweep")
-    parser.add_argument("--built", default="build")
-    args = parser.parse_args(argv)
+    args = arguments("guard_ring", argv)
     try:
         cells = [d for d in declarations(args.sweep) if d.rings]
     except (SweepError, KeyError) as error:

@@ -4,7 +4,6 @@ a pin shape in the GDS top cell on the same layer, with a label of the pin's nam
     python -m cuplay.checks.pins tests/cases/primitives_sweep.yaml --built build
 """
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from .. import tech
-from ..build import SweepError, load_sweep
+from . import arguments, cell_names
 
 
 class ViewError(ValueError):
@@ -216,14 +215,9 @@ def inspect(built, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cuplay.checks.pins")
-    parser.add_argument("sweep")
-    parser.add_argument("--built", default="build")
-    args = parser.parse_args(argv)
-    try:
-        names = [point.name for _, point in load_sweep(args.sweep)]
-    except SweepError as error:
-        print(f"pins: error: {error}", file=sys.stderr)
+    args = arguments("pins", argv)
+    names = cell_names("pins", args.sweep)
+    if names is None:
         return 2
 
     failed = False

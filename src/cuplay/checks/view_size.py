@@ -3,11 +3,10 @@
     python -m cuplay.checks.view_size tests/cases/primitives_sweep.yaml --built build
 """
 
-import argparse
 import sys
 from pathlib import Path
 
-from ..build import SweepError, load_sweep
+from . import arguments, cell_names
 
 MAX_BYTES = 50 * 1024
 VIEWS = ("gds", "spice", "lef")
@@ -30,14 +29,9 @@ def faults(built, names):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cuplay.checks.view_size")
-    parser.add_argument("sweep")
-    parser.add_argument("--built", default="build")
-    args = parser.parse_args(argv)
-    try:
-        names = [point.name for _, point in load_sweep(args.sweep)]
-    except SweepError as error:
-        print(f"view size: error: {error}", file=sys.stderr)
+    args = arguments("view_size", argv)
+    names = cell_names("view size", args.sweep)
+    if names is None:
         return 2
     bad = faults(args.built, names)
     for path, message in bad:

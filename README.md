@@ -7,7 +7,7 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment in `.venv` and builds every view of the sweep under `build/` |
-| `make check` | builds the views and runs the four own checks below over every sweep cell; fails if any of them fails |
+| `make check` | builds the views and runs the five own checks below over every sweep cell; fails if any of them fails |
 | `make lut` | characterises the gm/ID tables of the three MOS devices at the 15 corners in ngspice, under `build/lut/` |
 | `make size` | sizes `fc_ota` from `specs/fc_ota.yaml`, the locked limits and the tables; writes `build/size/fc_ota.json` and the report |
 | `make netlist` | writes the SPICE views of `fc_ota` (`fc_ota`, `fc_ota_rsense`, `fc_ota_rdiv`) into `build/spice/` from the sizes in `build/size/fc_ota.json` |
@@ -82,18 +82,40 @@ Each bench's measurement is tested on stand-in circuits with known answers in `t
 
 ## Own checks
 
-Sign-off owns DRC, LVS, extraction, the LEF abstract and the specification rows. `make check` adds what sign-off does not judge. The centroid and guard-ring checks read the GDS with KLayout's Python module, flatten it and extract every MOS gate with its nets by KLayout netlist extraction (`pfet_01v8_lvt` is a p-channel gate under lvtn). What they expect comes from each cell's parameters, never from the drawing: a `diff_pair`, `mirror` or `lv_mirror` declares one or two matched groups, and every ring parameter declares a ring on its net (B, or the `guard_ring` cell's own net).
+Sign-off owns DRC, LVS, extraction, the LEF abstract and the specification rows. `make check` adds what sign-off does not judge. The centroid, guard-ring and implant checks read the GDS with KLayout's Python module and flatten it; the first two extract every MOS gate with its nets by KLayout netlist extraction (`pfet_01v8_lvt` is a p-channel gate under lvtn). What they expect comes from each cell's parameters, never from the drawing: a `diff_pair`, `mirror` or `lv_mirror` declares one or two matched groups, every ring parameter declares a ring on its net (B, or the `guard_ring` cell's own net), and a resistor or MiM array declares its p-tap ring on B around its resistor bodies (poly under the poly.res marker) or its MiM units (capm).
 
 | Check | Fails on |
 |---|---|
 | `cuplay.checks.view_size` | a GDS, SPICE or LEF view over 51,200 bytes, or missing |
 | `cuplay.checks.pins` | a netlist port with no LEF pin or a LEF pin that is no port; a LEF pin rectangle with no pin shape (datatype 16) of the same layer and coordinates in the GDS top cell, or with no label of the pin's name on that layer inside it; a GDS pin shape or label that belongs to no LEF pin; a view that is missing, or a LEF line it cannot parse |
 | `cuplay.checks.centroid` | a member of a matched group found with a different finger count or device type, or not at all; gate-area centroids of two members of a common-centroid group more than one 5 nm grid step apart in x or y; a row holding a member without a shorted dummy gate at each end; a GDS that is missing or unreadable |
-| `cuplay.checks.guard_ring` | a ring not found (no tap of its kind and implant around all the cell's gates); a ring that is not one polygon with exactly one hole (an open loop); a gate outside the hole; an edge-to-edge gap of more than 2 um between licons along the ring's centre line; a ring tap not on its labelled net (floating); a ring that is not a plain rectangular band, whose contact spacing it cannot measure; a GDS that is missing or unreadable |
+| `cuplay.checks.guard_ring` | a ring not found (no tap of its kind and implant around all that it guards: the cell's gates, resistor bodies or MiM units); nothing of that kind in the cell; a ring that is not one polygon with exactly one hole (an open loop); a guarded shape outside the hole; an edge-to-edge gap of more than 2 um between licons along the ring's centre line; a ring tap not on its labelled net (floating); a ring that is not a plain rectangular band, whose contact spacing it cannot measure; a GDS that is missing or unreadable |
+| `cuplay.checks.implant` | the implant rules below that sign-off's decks let through; diff butting tap, which it does not judge; a GDS that is missing, unreadable or without diffusion |
 
 Sign-off's report does not show pin names. Its lvs item reads "8 devices and 5 ports match", a count of ports matched by label, and its lef items read "5 pins" and check that each pin lies on its own net's metal. A port label on drawn metal with its pin shape deleted passed drc, lvs and lef, so the pin check compares names, layers and rectangles among the three views itself. A planted fault (`tests/faults/pin_shape_dropped.patch`, the GDS writer leaves out every met2 pin shape) must make `make check` report it.
 
-The centroid and guard-ring checks look for MOS gates, so the resistor, MiM and PNP arrays declare no group and no ring to them. Their patterns are tested in their generator tests instead: the MiM test reads each capacitor's unit centroid back from the GDS, and the PNP test reads one emitter of the right size per well and a collector mesh with nine holes.
+The centroid check looks for MOS gates, so the resistor, MiM and PNP arrays declare no group to it. Their patterns are tested in their generator tests instead: the MiM test reads each capacitor's unit centroid back from the GDS, and the PNP test reads one emitter of the right size per well and a collector mesh with nine holes. The PNP's p-tap is a mesh with nine holes, not a ring, so it is declared to no ring check; the implant check covers it. All rings of the sweep are plain rectangular bands, the passive arrays' included (33 rings of 29 cells).
+
+### Implants
+
+A diffusion or tap takes its kind from the n-well (p-diff and n-tap inside it, n-diff and p-tap outside), and the rules are those of the kit's periphery rules, section "n/psd". To find what sign-off already checks, each case below was planted in a flattened copy of a built cell and run through `signoff run --only drc` (signoff 1.6c, the kit's KLayout deck and Magic's full rules, 2026-12-25). The implant check covers what both decks let through, and was run on the same planted copies.
+
+| Case planted | Rule | Decks | Implant check |
+|---|---|---|---|
+| p-tap with no psdm (`pnp_1to8_w0p68`, one collector post) | n/psd.9 | passed | caught |
+| p-diff with no psdm (`pfet_w1_l0p15_f3`) | n/psd.9 | passed (Magic reads unimplanted diffusion as p-diffusion) | caught |
+| 5 nm strip of a p-tap or an n-tap uncovered | n/psd.9 | passed | caught |
+| n-tap ring with no nsdm (`pfet_w4_l1_f6_m2`, the well's only n-tap) | n/psd.9 | Magic nwell.4, LU.3 | caught |
+| n-diff with no nsdm, whole or a 5 nm strip | n/psd.9 | Magic diff/tap.8 (read as p-diffusion outside the well) | not judged |
+| p-tap under nsdm as well as psdm | n/psd.8 | passed | caught |
+| p-tap or n-tap under the opposite implant only | n/psd.8 | Magic diff/tap.10, 11; KLayout nsdm.1, psdm.1 | caught |
+| n-diff or p-diff under the opposite implant, alone or with its own | n/psd.8 | Magic diff/tap.9, 11; KLayout nsdm_psdm_overlap | not judged |
+| implant flush with a p-diff, n-diff, p-tap or n-tap | n/psd.5a, 5b (0.125 um) | passed | caught |
+| opposite implant 0.10 um from an n-diff, a p-diff or a p-tap | n/psd.7 (0.13 um) | passed | caught |
+| nsdm or psdm island of 0.16 um^2 | n/psd.10a, 10b | passed | caught |
+| nsdm or psdm hole of 0.16 um^2 | n/psd.11 | passed | caught |
+
+The rules that neither deck checks are on the pending list as a `tool:` row, with the implant check standing in. On the sweep the least enclosure is 0.125 um and the least spacing to the opposite implant 0.275 um (`make check`). A planted fault (`tests/faults/pnp_post_unimplanted.patch`, the PNP's collector posts drawn without psdm) must make `make check` report an uncovered p-tap, and sign-off's faults check runs it.
 
 Members are found by their nets. A finger in a cascode stack is traced through the unlabelled inner node to the labelled nets at the ends of the stack, so the reference and output sides of an `lv_mirror` are told apart. Interdigitated groups are checked for members and dummies but not for centroids. A planted fault (`tests/faults/guard_ring_segment.patch`, one side of every `guard_ring` cell's ring left out) must make `make check` report an open loop, and sign-off's faults check runs it.
 
