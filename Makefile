@@ -5,7 +5,7 @@ VENV := .venv
 PY := PYTHONPATH=src $(VENV)/bin/python
 SWEEP := tests/cases/primitives_sweep.yaml
 
-.PHONY: all venv views check update-views signoff lut size update-sizing netlist test clean
+.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table test clean
 
 all: views
 
@@ -57,6 +57,13 @@ update-sizing: size
 # OTA SPICE views from the sizes that make size wrote last
 netlist: venv
 	$(PY) -m cuplay.blocks.fc_ota.netlist --sizes build/size/fc_ota.json --out build/spice
+
+# generated reports from the schematic at tt_27, through signoff sim
+noise: netlist
+	$(PY) -m cuplay.blocks.fc_ota.noise_report --out doc/fc_ota_noise.rst
+
+op-table: netlist
+	$(PY) -m cuplay.blocks.fc_ota.op_table --out doc/fc_ota_op_table.rst
 
 test: venv
 	$(MAKE) size

@@ -1,4 +1,4 @@
-* fc_ota op: supply and start-up currents, output common mode at three differential levels
+* fc_ota op: supply and start-up currents, input offset, output common mode at three differential levels
 
 .param vdd=1.8
 
@@ -26,6 +26,12 @@ Efbn OUTP INN level 0 0.5
 set num_threads=1
 optran 1 1 20 1u 2m 0
 op
+* MOS operating points at level 0 into mos_op.txt for the op table. altshow writes each
+* instance under its full name (the column form cuts names at 21 characters), and a netlist
+* without MOS devices only gets a note in the log.
+set altshow
+show m : id vds vgs vth gm gds w l > mos_op.txt
+unset altshow
 let idd_ua = -1e6 * (i(Vsupply) + i(Vstart))
 let startup_na = -1e9 * i(Vstart)
 let error = abs((v(OUTP) + v(OUTN)) / 2 - v(VCM))
@@ -56,7 +62,9 @@ let diffs[2] = op3.diff
 if idd_ua < 0.5
   echo Error: supply current under 0.5 uA, so the bias is off
 else
-  print idd_ua startup_na
+  * in unity gain the differential output at level 0 is the input offset
+  let vos_mv = 1000 * op1.diff
+  print idd_ua startup_na vos_mv
   if vecmax(abs(diffs)) > 0.1
     echo Note: the outputs do not follow the differential level, so vocm_error_mv is not printed
   else

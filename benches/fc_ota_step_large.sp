@@ -10,7 +10,7 @@ Cloadn OUTN 0 1p
 Vcmfb CMFB_IN CMFB_OUT 0
 
 * unity-gain differential feedback; the output follows Vlevel, -0.5 V to +0.5 V and back
-Vlevel level 0 pwl(0 -0.5 1u -0.5 1.001u 0.5 4u 0.5 4.001u -0.5)
+Vlevel level 0 pwl(0 -0.5 0.5u -0.5 0.501u 0.5 2.5u 0.5 2.501u -0.5)
 Efbp INP OUTN level 0 0.5
 Efbn OUTP INN level 0 0.5
 
@@ -21,20 +21,20 @@ Efbn OUTP INN level 0 0.5
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
-tran 5n 7u 0 10n
+tran 5n 4.5u 0 10n
 let vd = v(OUTP) - v(OUTN)
-meas tran high max vd from=1u to=4u
-meas tran low min vd from=4u to=7u
+meas tran high max vd from=0.5u to=2.5u
+meas tran low min vd from=2.5u to=4.5u
 
 * 30 % and 70 % of each edge
 * Each failure prints an Error line, which voids the run.
 if high < 0.2 or low > -0.2
   echo Error: the output does not reach 70 % of the step, so it is railed or the bias is off
 else
-  meas tran rise30 when vd=-0.2 rise=1 from=1u
-  meas tran rise70 when vd=0.2 rise=1 from=1u
-  meas tran fall30 when vd=0.2 fall=1 from=4u
-  meas tran fall70 when vd=-0.2 fall=1 from=4u
+  meas tran rise30 when vd=-0.2 rise=1 from=0.5u
+  meas tran rise70 when vd=0.2 rise=1 from=0.5u
+  meas tran fall30 when vd=0.2 fall=1 from=2.5u
+  meas tran fall70 when vd=-0.2 fall=1 from=2.5u
   let rising = 0.4 / (rise70 - rise30) / 1e6
   let falling = 0.4 / (fall70 - fall30) / 1e6
   if rising < falling

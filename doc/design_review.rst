@@ -11,9 +11,11 @@ the test or run that will show each fix holds, and with where that test stands.
 The library holds the primitive cells, the gm/ID tables, the OTA's sizing
 procedure, whose report (fc_ota sizing) predicts each row at the 15 corners,
 and the OTA's schematic netlist with the benches ``op``, ``loop_dm``,
-``loop_cm``, ``step_large`` and ``powerup``. Sign-off judges those rows on the
-schematic at the 15 corners until the layout exists. The figures below are from
-``signoff run signoff/fc_ota.toml -v`` on the commit that added the netlist.
+``loop_cm``, ``step_large``, ``powerup``, ``step_small``, ``icmr``, ``noise``,
+``cmrr``, ``psrr`` and ``swing``. Sign-off judges those rows on the schematic at
+the 15 corners until the layout exists. The figures below are from
+``signoff run signoff/fc_ota.toml -v`` on the commit that added the netlist,
+and for the later benches on the commit that added them.
 Tests that are not built yet are held by rows of the pending list, which the
 table names. A finding is closed when its test passes and the row is removed.
 
@@ -95,9 +97,14 @@ Findings
      - serious
      - Both come from ``signoff sim`` with ``--schematic``. No deck that runs
        on the extracted netlist probes a device.
-     - ``make datasheet``. Held by ``cuplay:fc_ota:op_table``,
-       ``cuplay:fc_ota:datasheet`` and ``cuplay:bench:noise``.
-     - Not built yet
+     - ``make op-table`` and ``make noise``, which run
+       ``signoff sim signoff/fc_ota.toml op`` and ``noise`` with
+       ``--schematic`` at ``tt_27`` and write fc_ota operating points and
+       fc_ota noise. The ``op`` bench writes every MOS device with ngspice's
+       ``show`` into its run folder and ``noise`` writes ngspice's per-device
+       summary, so neither names a device. The datasheet is held by
+       ``cuplay:fc_ota:datasheet``.
+     - Covered
    * - 6
      - A 10 % to 90 % measurement reads 1.99 V/us where the slewing slope is
        1.59 V/us, because the edge couples through the input gates and the
@@ -115,8 +122,10 @@ Findings
      - minor
      - ``low_v`` and ``high_v`` are read at (v(inp) + v(inn))/2, and
        ``loop_dm`` has a network of its own.
-     - ``icmr``. Held by ``cuplay:bench:icmr``.
-     - Not built yet
+     - ``icmr``, with 10 GOhm input and feedback resistors and its own
+       network. The range is 0.66 V (``fs_125``) to 1.26 V (``sf_m40``) at
+       its narrowest, against the stretch rows' 0.8 V and 1.0 V.
+     - Covered
    * - 8
      - The ``va`` bench needs the compiled model, which the flow built after
        sign-off.
@@ -182,10 +191,12 @@ Findings
      - minor
      - The sinks are sized for noise at their real Vds, with their area and
        gate capacitance counted.
-     - ``noise`` with its ranked contributor list (a stretch row). Held by
-       ``cuplay:bench:noise``. The sizing predicts 77 to 111 nV/rtHz with the
-       sinks sized for gain, so the stretch row is expected to miss.
-     - Prediction built. Bench not built yet
+     - ``noise`` with its ranked contributor list (a stretch row). The sizing
+       predicts 77 to 111 nV/rtHz with the sinks sized for gain. The bench
+       reads 71.2 to 96.8 nV/rtHz (79.3 at ``tt_27``, where the sinks and
+       their CMFB shares give 83 % of the power), so the stretch row misses
+       as expected.
+     - Covered, stretch row missed
    * - 14
      - The lvt pair's gm/ID at fs 125 C is 13.9 (W = 100 um, L = 0.5 um,
        1.8 uA) rather than 16 to 17, because the fast PMOS conducts at 0.02 V
@@ -355,3 +366,105 @@ same obstacle and is not given by these pins, so the bench does not print it.
 It gates no row. The netlist has the three pins, and the benches use them as
 described: ``loop_cm`` reads 55.8 to 60.4 degrees over the 15 corners and
 ``op`` reads ``startup_na`` from VDD_START's own source. The case is covered.
+
+
+Third review and the whole-OTA trial
+====================================
+
+The third review of the plan looked at the hot corners and the budgets once
+more. A trial of the whole OTA in ngspice followed it and found four more
+faults. Their fixes are in the plan and in the netlist, and each has its
+bench or row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 28 7 28 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 17
+     - At ``ff_125`` and ``fs_125`` the pair's source sits at 0.72 to 0.78 V,
+       and a folding node at 0.3 V leaves the sinks with too little ro. The
+       gain fell to 58.8 to 60.0 dB.
+     - serious
+     - The folding node sits near 0.4 V at the hot corners, the sinks are
+       long, Gm is taken as 0.9 gm1, and each sense chain is sized from Rout
+       at the hot corners.
+     - ``loop_dm`` gain at every corner: 64.2 dB at ``ff_125`` and 63.1 dB at
+       ``fs_125``, the lowest. The resistor study (``make rstudy``) is held by
+       ``cuplay:rstudy:*``.
+     - Covered on the schematic, study not built
+   * - 18
+     - A thin CMFB diode branch mirrored 1:35 into the sinks put a pole near
+       the common-mode loop's unity-gain frequency, leaving 29 to 47 degrees.
+     - serious
+     - The common-mode loop crosses unity at half that pole or lower, with a
+       four-unit diode and a 1:4 mirror into separate share devices. The
+       sizing report gives the pole, the crossing and the error per corner.
+     - ``loop_cm`` at every corner: 55.8 to 60.4 degrees.
+     - Covered
+   * - 19
+     - The overhead was not scaled with the tail and the CMFB branch was not
+       counted, which moved the hot tail window to 3.2 to 4.1 uA.
+     - minor
+     - Floors and ceiling are computed per corner with the overhead scaled
+       and Gm used.
+     - Sizing budget at every corner, ``op`` (9.32 uA at ``ff_27``, the
+       highest) and ``loop_dm`` (3.60 MHz at ``ss_125``, the lowest).
+     - Covered
+   * - 20
+     - A 0.1 V differential step partly slews, because the pair is 70 to
+       90 % steered by it, so its overshoot reads low and the implied margin
+       high.
+     - minor
+     - The gap comes from a 10 mV step in the same bench; the 0.1 V step
+       gives overshoot and settling, and its implied margin is printed
+       beside the gap.
+     - ``step_small`` (row ``pm_gap``) at every corner. Neither step
+       overshoots by 1 % at any corner and the loop margin is 77.9 to
+       79.4 degrees, so the gap is 0. The 0.1 V step settles to 1 % in 0.13
+       to 0.17 us. The measurement is tested on a stand-in with a damping of
+       0.5 (16.3 % overshoot, 51.8 degrees by hand).
+     - Covered
+   * - 21
+     - With the pair at L = 0.35 um its own gds pulled the folding node down
+       to about 0.3 MOhm, and the trial gave 59.6 dB at tt and 27 C.
+     - serious
+     - The pair is at L = 0.5 um (13 units of 6 um on each side).
+     - ``loop_dm`` gain at every corner: 63.1 to 67.0 dB.
+     - Covered
+   * - 22
+     - One 0.42/16 um PMOS pull-up started the reference alone but left the
+       whole OTA off after a supply ramp at ss and -40 C.
+     - serious
+     - Power-up is judged on the whole block at every corner. The netlist's
+       start-up is a 0.42/8 um PMOS load and an NMOS sense device driving a
+       0.42/1 um PMOS into BIASN, all fed from VDD_START.
+     - ``powerup`` (1.012 to 1.047) and ``op.startup_na`` (at most 0.11 nA)
+       at every corner, and the uniqueness runs of the netlist issue.
+     - Covered
+   * - 23
+     - 50 us after the supply ramp at ss and -40 C the outputs were still at
+       1.33 V, so the power-up row could read a current that is still
+       settling.
+     - minor
+     - ``powerup`` prints the output common mode at the reading time, and
+       the cause is found before the row is judged.
+     - ``powerup`` prints ``out_cm_v`` (0.72 to 0.88 V at 60 us). Read at
+       600 us instead the ratio is 0.99998 to 1.00000 with the outputs at
+       0.896 to 0.897 V, so the 60 us reading is the common mode settling
+       through the sense chains, not the bias.
+     - Covered
+   * - 24
+     - Two ``pfet_01v8`` diodes in the PMOS cascode bias stack need about
+       2 V at the cold corners.
+     - minor
+     - Both diodes of the stack (MB3, MB4) are lvt devices.
+     - ``op`` at every corner, and the operating-point table: VBP sits
+       93 mV above the sizing's prediction at ``tt_27``, because the tables
+       do not hold a 0.6 um lvt device.
+     - Covered

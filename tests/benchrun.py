@@ -52,6 +52,10 @@ def run_deck(folder, deck, figures):
     errors = [line.strip() for line in output.splitlines() if line.lstrip().lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice exit {result.returncode}: " + "; ".join(errors))
+    return _figures(output, figures)
+
+
+def _figures(output, figures):
     found = {}
     for name in figures:
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
@@ -62,11 +66,14 @@ def run_deck(folder, deck, figures):
 
 
 def run(bench, folder, cells, figures, params=(), after=(), process="tt", temp=27):
-    """The named figures a bench prints, as run_deck gives them."""
-    library = kit_library()
+    """The named figures a bench prints, as run_deck gives them. The kit's library, whose
+    parsing takes about 5 s, is left out where neither the deck nor a cell uses a kit device."""
     body = Path(bench).read_text().splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
-    deck = [f"* {Path(bench).stem} at {process}, {temp} C", f".lib {library} {process}", f".temp {temp}"]
+    texts = [Path(cell).read_text() for cell in cells if Path(cell).is_file()] + ["\n".join(body), *after]
+    deck = [f"* {Path(bench).stem} at {process}, {temp} C", f".temp {temp}"]
+    if any("sky130_fd_pr__" in text for text in texts):
+        deck.insert(1, f".lib {kit_library()} {process}")
     deck += [f".include {cell}" for cell in cells]
     deck += [f".param {name}={value}" for name, value in params]
     deck += body + list(after) + [".end"]
@@ -80,3 +87,13 @@ def refusal(*args, **options):
     except BenchError as error:
         return str(error)
     pytest.fail(f"the bench printed {figures} where it should print no figure")
+
+
+def post(script, folder, figures):
+    """Run a bench's post script on the run folder as sign-off does; the named figures it prints,
+    or BenchError on a non-zero exit or a figure missing or printed twice."""
+    result = subprocess.run(["python3", str(ROOT / script)], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)}, timeout=TIMEOUT_SECONDS)
+    if result.returncode != 0:
+        raise BenchError(f"{script} exit {result.returncode}: {result.stderr.strip()}")
+    return _figures(result.stdout, figures)

@@ -1,6 +1,12 @@
 * fc_ota test stand-in: ideal two-pole differential and common-mode loops with known answers, not a layout view
 * differential path: clipped transconductor gm1 into r1 and c1, then a unit-gain stage with pole r2 c2
-.param gm1=20u r1=50meg c1=1p rise_ua=2.5 fall_ua=2.5 r2=1k c2=31.83p
+.param gm1=20u r1=50meg c1=1p rise_ua=2.5 fall_ua=2.5 r2=1k c2=31.83p vos_mv=0
+* input-referred terms: common mode and supply into the differential path (cmdm, psdm, in V/V)
+.param cmdm=0 psdm=0
+* gain window over the input common mode: logistic edges at icm_a and icm_b, width icm_w
+.param icm_a=-10 icm_b=10 icm_w=20m
+* output stage: y = clip tanh(x / clip)
+.param clip=100
 * common-mode path: gmc into rk and ck, then a unit-gain stage with pole r3 c3
 .param gmc=10u rk=10meg ck=1p r3=1k c3=53.05p
 * output common mode off by offset_mv plus slope_mv per volt of differential output
@@ -17,16 +23,19 @@ Evcm vcm_int VSS VDD VSS 0.5
 Rvcm vcm_int VCM 1k
 
 * inputs
-Rinp INP VSS 1g
+Rinp INP VSS 1t
 Cinp INP VSS 10f
-Rinn INN VSS 1g
+Rinn INN VSS 1t
 Cinn INN VSS 10f
 
 * differential path
-Bstage1 VSS x I = min(max({gm1} * (v(INP) - v(INN)), {-fall_ua * 1u}), {rise_ua * 1u})
+Bwindow window VSS V = 1 / (1 + exp(({min(icm_a, icm_b)} - (v(INP) + v(INN)) / 2) / {icm_w}))
++ / (1 + exp(((v(INP) + v(INN)) / 2 - {max(icm_a, icm_b)}) / {icm_w}))
+Bstage1 VSS x I = min(max({gm1} * v(window) * (v(INP) - v(INN) + {vos_mv * 1m}
++ + {cmdm} * ((v(INP) + v(INN)) / 2 - v(VCM)) + {psdm} * (v(VDD) - 1.8)), {-fall_ua * 1u}), {rise_ua * 1u})
 R1 x VSS {r1}
 C1 x VSS {c1}
-Estage2 y_int VSS x VSS 1
+Bstage2 y_int VSS V = {clip} * tanh(v(x) / {clip})
 R2 y_int y {r2}
 C2 y VSS {c2}
 

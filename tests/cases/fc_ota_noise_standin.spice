@@ -1,0 +1,19 @@
+* fc_ota noise stand-in: noiseless ideal amplifier with one 1 kOhm resistor in series with INP, not a layout view
+* rin_noisy = 0 silences the resistor; vos_mv is an input offset, gain the open-loop gain
+.param rin=1k rin_noisy=1 gain=1000 vos_mv=0 supply_ua=8
+
+.subckt fc_ota VDD VSS INP INN OUTP OUTN VCM CMFB_OUT CMFB_IN VDD_START
+Isupply VDD VSS {supply_ua * 1u}
+Evcm VCM VSS VDD VSS 0.5
+Ecmfb CMFB_OUT VSS VCM VSS 1
+
+* input path: buffer, offset, then the only noisy element
+Ebuffer buffered VSS INP VSS 1
+Vos shifted buffered {vos_mv * 1m}
+Rin shifted noisy {rin} noisy={rin_noisy}
+
+* differential output around VCM
+Eamplifier diff VSS noisy INN {gain}
+Eoutp OUTP VCM diff VSS 0.5
+Eoutn OUTN VCM diff VSS -0.5
+.ends fc_ota

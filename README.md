@@ -11,6 +11,8 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 | `make lut` | characterises the gm/ID tables of the three MOS devices at the 15 corners in ngspice, under `build/lut/` |
 | `make size` | sizes `fc_ota` from `specs/fc_ota.yaml`, the locked limits and the tables; writes `build/size/fc_ota.json` and the report |
 | `make netlist` | writes the SPICE views of `fc_ota` (`fc_ota`, `fc_ota_rsense`, `fc_ota_rdiv`) into `build/spice/` from the sizes in `build/size/fc_ota.json` |
+| `make noise` | runs the `noise` bench at tt_27 on the schematic through `signoff sim` and writes the ranked contributors to `doc/fc_ota_noise.rst` |
+| `make op-table` | runs the `op` bench at tt_27 on the schematic through `signoff sim` and writes `doc/fc_ota_op_table.rst`, every transistor beside the sizing's prediction |
 | `make signoff` | builds the views, sizes and writes the OTA netlist, then runs `signoff run` on `signoff/primitives.toml` and `signoff/fc_ota.toml` |
 | `make test` | `make size`, the committed sizing report compared with the one just built, `make netlist`, pytest, `make check`, `signoff run` whole on `signoff/primitives.toml` and on `signoff/fc_ota.toml`, and `signoff/pending` printed last; fails when any of them fails |
 | `make update-views` | copies the built SPICE and LEF views, the OTA's included, into `views/`, where they are committed |
@@ -187,13 +189,23 @@ Sign-off judges each row of the specification on this schematic until the layout
 
 | Bench | Setup | Figures |
 |---|---|---|
-| `fc_ota_op.sp` | unity-gain differential feedback through two 0.5 V/V sources, so the differential output follows a level of -1, 0 or +1 V; each level solved on its own | `idd_ua` (VDD and VDD_START), `startup_na` (VDD_START alone), `vocm_error_mv` (largest of the three levels) |
+| `fc_ota_op.sp` | unity-gain differential feedback through two 0.5 V/V sources, so the differential output follows a level of -1, 0 or +1 V; each level solved on its own | `idd_ua` (VDD and VDD_START), `startup_na` (VDD_START alone), `vos_mv` (the differential output at level 0, which in unity gain is the input offset), `vocm_error_mv` (largest of the three levels) |
 | `fc_ota_loop_dm.sp` | Tian probe on both feedback paths driven in antiphase, differential unity-gain feedback | `gain_db` at 0.1 Hz, `ugb_mhz`, `pm_deg` |
 | `fc_ota_loop_cm.sp` | Tian probe between CMFB_OUT and CMFB_IN | `gain_db`, `ugb_khz`, `pm_deg` |
 | `fc_ota_step_large.sp` | differential output stepped from -0.5 to +0.5 V and back in unity gain | `sr_vus`, the slower of the two 30 % to 70 % slopes |
 | `fc_ota_powerup.sp` | both supplies ramped from 0 in 10 us, read 50 us later, with gear integration | `idd_ratio` against the operating point, `out_cm_v` at the reading |
+| `fc_ota_step_small.sp` | Tian probes at the outputs in differential unity-gain feedback, then a 10 mV and a 0.1 V differential step | `pm_deg`, `overshoot_small_pct` (10 mV), `overshoot_pct` and `settle_us` (0.1 V, to 1 %); `benches/post/pm_gap.py` adds `pm_gap_deg` and the implied margins |
+| `fc_ota_icmr.sp` | inverting unity gain through equal 10 GOhm input and feedback resistors, the source's common mode moved over a grid and then halved at each end | `low_v`, `high_v` at the pair's own common mode, where the gain at 1 Hz is 3 dB below its value with the source at 0.9 V |
+| `fc_ota_swing.sp` | the `op` bench's feedback with the level moved over a grid and then halved at each end | `vpp_diff`, `vod_low_v`, `vod_high_v`, where the gain at 1 Hz is 3 dB below its peak |
+| `fc_ota_noise.sp` | the `op` bench's feedback at level 0, noise of v(OUTP, OUTN) referred to the level source, 10 Hz to 1 MHz | `vn_100k_nv`, `vn_int_uv`; every device's contribution at 100 kHz goes to `noise_contributions.raw` in the run folder |
+| `fc_ota_cmrr.sp` | the `op` bench's feedback at level 0 with one 1 Hz source in series with both inputs | `cmrr_db`, the differential output per volt of input common mode, in dB below unity |
+| `fc_ota_psrr.sp` | the same with the 1 Hz source on VDD and VDD_START together, VCM on its own divider | `psrr_db`, the differential output per volt of supply, in dB below unity |
 
-A dead bias, a loop gain that never crosses unity and an output that never reaches 70 % of its step each print an `Error` line, which voids the run. Where the outputs miss a level of the `op` bench, `vocm_error_mv` is left out and the supply figures are still printed, so a supply row can fail by value. ngspice often failed to step from one level to the next, and its last resort, a 10 us transient, then returned the unsettled sense chains as the solution. Each level is therefore solved afresh from a start near its outputs, with dynamic gmin stepping after 500 iterations and a 2 ms transient as the last resort. Each bench's measurement is tested in `tests/test_fc_ota_benches.py` on `tests/cases/fc_ota_standin.spice`, an ideal two-pole stand-in whose figures are computed by hand.
+A dead bias, a loop gain that never crosses unity and an output that never reaches 70 % of its step each print an `Error` line, which voids the run. Where the outputs miss a level of the `op` bench, `vocm_error_mv` is left out and the supply figures are still printed, so a supply row can fail by value. ngspice often failed to step from one level to the next, and its last resort, a 10 us transient, then returned the unsettled sense chains as the solution. Each level is therefore solved afresh from a start near its outputs, with dynamic gmin stepping after 500 iterations and a 2 ms transient as the last resort. Each bench's measurement is tested in `tests/test_fc_ota_benches.py`, `tests/test_fc_ota_noise.py` and `tests/test_fc_ota_rejection.py` on ideal stand-ins whose figures are computed by hand. `tests/cases/fc_ota_standin.spice` has two-pole differential and common-mode loops, an input offset, common-mode and supply terms, a gain window over the input common mode and a tanh output stage. The test runner leaves out the kit's model library (5 s of parsing) where no cell and no deck line uses a kit device.
+
+In unity-gain feedback the differential output per volt of an input common-mode or supply signal is the conversion gain over the differential gain, so `cmrr` and `psrr` read the rejection directly. Without mismatch the balanced circuit converts almost nothing (about 1e-13 V/V), so both cap their figure at 160 dB. Because VCM stays on its own divider, the supply figure includes half the common-mode conversion; with VCM held at an ideal 0.9 V the worst of the 30 samples read 72.7 dB instead of 76.4 dB in a scratch run. The `icmr` and `swing` benches solve every point afresh from its own nodeset, because an ngspice dc sweep of this netlist took about 10 s a point against under 2 s. An end beyond the grid is printed at the grid's edge with a note, which is on the safe side of its row. `step_small` takes its margin from its own probes, which agree with `loop_dm` within 0.05 degrees at every corner. Where the 10 mV step overshoots by less than 1 %, the implied margin is only known to be at least 70 degrees and the gap is the amount by which the loop margin falls short of that.
+
+`make noise` (`cuplay.blocks.fc_ota.noise_report`) groups the noise contributions by schematic device, refers them to the input, ranks them beside the sizing's predicted parts and fails unless the squared contributors add up to the total within 1 %. `make op-table` (`cuplay.blocks.fc_ota.op_table`) reads `mos_op.txt`, which the `op` bench writes at level 0 with ngspice's `show` (naming no device and printing no figure, so the deck still runs on an extracted netlist), sums Id, gm and gds over each device's units and fails on a device or unit missing from it, a stray instance, or units that differ by more than 1 mV in Vds or Veff. One row is compared with a direct ngspice operating point in its test. At tt_27 the predictions are furthest off where the tables do not hold the drawn width: the 0.6 um lvt VBP stack sits 93 mV high, and the 5 um PMOS mirror units have Veff about 30 mV lower and up to 55 % less gds than the 2 um table devices predict.
 
 `signoff run signoff/fc_ota.toml -v` on the commit that added the netlist gave these figures over the 15 corners (the mismatch row at tt_27 over 30 samples).
 
@@ -209,6 +221,16 @@ A dead bias, a loop gain that never crosses unity and an output that never reach
 | `vocm_error_mc` | at most 20 mV | 13.7 mV, sample 25 | 0.9 to 13.7 |
 | `powerup` | 0.9 to 1.1 | 1.047 at sf_m40 | 1.012 to 1.047 |
 | `startup_off` | at most 50 nA | 0.11 nA at ff_125 | 0.003 to 0.11 |
+| `pm_gap` | at most 10 degrees | 0 at every corner | no overshoot of 1 % at any corner, loop margin 77.9 to 79.4 |
+| `noise` (stretch) | at most 50 nV/rtHz | 96.8 nV/rtHz at fs_125, missed | 71.2 to 96.8 (79.3 at tt_27) |
+| `offset_sigma` (stretch) | at most 2 mV | 2.51 mV, sigma of 30 samples, missed | |
+| `swing` (stretch) | at least 2 Vpp | 0.68 Vpp at fs_m40, missed | 0.68 to 1.21 |
+| `cmrr` (stretch) | at least 70 dB | 73.6 dB, sample 28 | 73.6 to 99.4 over 30 samples |
+| `psrr` (stretch) | at least 60 dB | 76.4 dB, sample 25 | 76.4 to 104.2 over 30 samples |
+| `icmr_low` (stretch) | at most 0.8 V | 0.66 V at fs_125 | 0.21 to 0.66 |
+| `icmr_high` (stretch) | at least 1.0 V | 1.26 V at sf_m40 | 1.26 to 1.75 |
+
+The rows from `pm_gap` down come from `signoff run signoff/fc_ota.toml -v` on the commit that added their benches. Three stretch rows miss. The noise is set by the sinks and their CMFB shares, 83 % of the power at tt_27 (fc_ota noise), as the sizing predicted (design review, finding 13). The causes of the swing and offset misses have not been traced yet.
 
 The reference has a second solution with no current, which the start-up branch removes. Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us is therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias.
 
