@@ -6,7 +6,7 @@ import benchrun
 from benchrun import ROOT
 
 STANDIN = ROOT / "tests/cases/fc_ota_standin.spice"
-BENCHES = ("op", "loop_dm", "loop_cm", "step_large", "powerup", "step_small", "icmr", "swing")
+BENCHES = ("op", "loop_dm", "loop_cm", "step_large", "powerup", "step_small", "icmr", "swing", "cmrr", "psrr")
 FIGURES = {
     "op": ["idd_ua", "startup_na", "vos_mv", "vocm_error_mv"],
     "loop_dm": ["gain_db", "ugb_mhz", "pm_deg"],
@@ -16,6 +16,8 @@ FIGURES = {
     "step_small": ["pm_deg", "overshoot_small_pct", "overshoot_pct", "settle_us"],
     "icmr": ["low_v", "high_v"],
     "swing": ["vpp_diff", "vod_low_v", "vod_high_v"],
+    "cmrr": ["cmrr_db"],
+    "psrr": ["psrr_db"],
 }
 PM_GAP = "benches/post/pm_gap.py"
 RAMP_S, READ_S, VDD = 10e-6, 60e-6, 1.8

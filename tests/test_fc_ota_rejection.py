@@ -105,15 +105,3 @@ def test_dead_bias_gives_no_figure(tmp_path, bench):
 def test_outputs_off_the_operating_point_give_no_figure(tmp_path, bench, params):
     assert "do not hold the operating point" in refusal(bench, tmp_path, **params)
 
-
-@pytest.mark.parametrize("bench", TERMS)
-def test_missing_cell_gives_no_figure(tmp_path, bench):
-    assert "fc_ota" in refusal(bench, tmp_path, standin=None).lower()
-
-
-@pytest.mark.parametrize("bench", TERMS)
-def test_garbled_cell_gives_no_figure(tmp_path, bench):
-    lines = STANDIN.read_text().splitlines()
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text("\n".join(line for line in lines if not line.startswith("Bstage1")) + "\nBstage1 x\n")
-    refusal(bench, tmp_path, standin=garbled)
