@@ -5,7 +5,7 @@ VENV := .venv
 PY := PYTHONPATH=src $(VENV)/bin/python
 SWEEP := tests/cases/primitives_sweep.yaml
 
-.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table test clean
+.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table offset test clean
 
 all: views
 
@@ -64,6 +64,10 @@ noise: netlist
 
 op-table: netlist
 	$(PY) -m cuplay.blocks.fc_ota.op_table --out doc/fc_ota_op_table.rst
+
+# each device's share of the input offset and output common-mode error, plain ngspice at tt_27
+offset: netlist
+	$(PY) -m cuplay.blocks.fc_ota.offset_report --out doc/fc_ota_offset.rst --runs build/offset --jobs $$(nproc)
 
 test: venv
 	$(MAKE) size

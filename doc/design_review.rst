@@ -15,7 +15,9 @@ and the OTA's schematic netlist with the benches ``op``, ``loop_dm``,
 ``cmrr``, ``psrr`` and ``swing``. Sign-off judges those rows on the schematic at
 the 15 corners until the layout exists. The figures below are from
 ``signoff run signoff/fc_ota.toml -v`` on the commit that added the netlist,
-and for the later benches on the commit that added them.
+and for the later benches on the commit that added them. Findings 4, 13, 17, 18
+and 21 give the same command's figures on the commit that moved the sinks into
+strong inversion, which changed what they cover.
 Tests that are not built yet are held by rows of the pending list, which the
 table names. A finding is closed when its test passes and the row is removed.
 
@@ -86,9 +88,8 @@ Findings
        one schematic run shows the row failing by value. A fault that still
        passes stays in and is listed as a miss.
      - Fault ``tail_widened`` against ``spec:idd``: the patched schematic
-       draws 10.9 uA (``ss_m40``) to 14.0 uA (``ff_27``), so the row fails by
-       value at every corner. The sizing report predicts 9.5 to 12.8 uA,
-       which underestimates the cold corners.
+       draws 9.73 to 12.59 uA (``ff_27``), so the row fails by value at 13 of
+       the 15 corners. The sizing report predicts 9.11 to 11.99 uA.
      - Covered
    * - 5
      - The operating-point table and the noise contributors were to come from
@@ -191,11 +192,13 @@ Findings
      - minor
      - The sinks are sized for noise at their real Vds, with their area and
        gate capacitance counted.
-     - ``noise`` with its ranked contributor list (a stretch row). The sizing
-       predicts 77 to 111 nV/rtHz with the sinks sized for gain. The bench
-       reads 71.2 to 96.8 nV/rtHz (79.3 at ``tt_27``, where the sinks and
-       their CMFB shares give 83 % of the power), so the stretch row misses
-       as expected.
+     - ``noise`` with its ranked contributor list (a stretch row). With the
+       sinks in weak inversion the bench read 71.2 to 96.8 nV/rtHz (79.3 at
+       ``tt_27``, 83 % of the power from the sinks and their CMFB shares).
+       With the sinks in strong inversion and long, it reads 56.3 to
+       76.0 nV/rtHz (60.4 at ``tt_27``, 68 % from the sinks and shares), and
+       the sizing predicts 56.5 to 76.4. The stretch row still misses and is
+       held by ``cuplay:stretch:noise``.
      - Covered, stretch row missed
    * - 14
      - The lvt pair's gm/ID at fs 125 C is 13.9 (W = 100 um, L = 0.5 um,
@@ -394,8 +397,9 @@ bench or row.
      - The folding node sits near 0.4 V at the hot corners, the sinks are
        long, Gm is taken as 0.9 gm1, and each sense chain is sized from Rout
        at the hot corners.
-     - ``loop_dm`` gain at every corner: 64.2 dB at ``ff_125`` and 63.1 dB at
-       ``fs_125``, the lowest. The resistor study (``make rstudy``) is held by
+     - ``loop_dm`` gain at every corner: 62.9 dB at ``sf_m40``, the lowest,
+       and 63.1 dB at ``fs_125``, with the folding node placed by the VBN
+       diode at 0.20 to 0.35 V (sizing report). The resistor study (``make rstudy``) is held by
        ``cuplay:rstudy:*``.
      - Covered on the schematic, study not built
    * - 18
@@ -403,9 +407,9 @@ bench or row.
        the common-mode loop's unity-gain frequency, leaving 29 to 47 degrees.
      - serious
      - The common-mode loop crosses unity at half that pole or lower, with a
-       four-unit diode and a 1:4 mirror into separate share devices. The
+       five-unit diode and a 1:4 mirror into separate share devices. The
        sizing report gives the pole, the crossing and the error per corner.
-     - ``loop_cm`` at every corner: 55.8 to 60.4 degrees.
+     - ``loop_cm`` at every corner: 60.6 to 65.0 degrees.
      - Covered
    * - 19
      - The overhead was not scaled with the tail and the CMFB branch was not
@@ -434,8 +438,9 @@ bench or row.
      - With the pair at L = 0.35 um its own gds pulled the folding node down
        to about 0.3 MOhm, and the trial gave 59.6 dB at tt and 27 C.
      - serious
-     - The pair is at L = 0.5 um (13 units of 6 um on each side).
-     - ``loop_dm`` gain at every corner: 63.1 to 67.0 dB.
+     - The pair was at L = 0.5 um (13 units of 6 um on each side), and is now
+       at L = 1 um (12 units of 6 um), whose area the offset row asks for.
+     - ``loop_dm`` gain at every corner: 62.9 to 64.5 dB.
      - Covered
    * - 22
      - One 0.42/16 um PMOS pull-up started the reference alone but left the

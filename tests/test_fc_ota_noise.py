@@ -232,6 +232,8 @@ def test_voided_run_fails(tmp_path):
     ("onoise.m.xdut.xm3c_11.msky130_fd_pr__nfet_01v8", "M3C", True),
     ("onoise.m.xdut.xm10_22.msky130_fd_pr__pfet_01v8", "M10", True),
     ("onoise.m.xdut.xstartup1.msky130_fd_pr__pfet_01v8", "STARTUP1", True),
+    ("onoise.m.xdut.xm3_16_4.msky130_fd_pr__nfet_01v8", "M3", True),
+    ("onoise.m.xdut.xmb1_2.msky130_fd_pr__nfet_01v8", "MB1", True),
     ("onoise_r.xdut.xrs2.xr_17.x0.rend1", "RS2", True),
     ("onoise_r.xdut.xrv1.xr_134.x0.rend2", "RV1", True),
     ("onoise_r.xdut.rin", "RIN", True),

@@ -227,6 +227,43 @@ def test_units_just_past_the_spread_limit_fail(tmp_path, parameter, past, inside
     assert rows["M0"].spread[key] == pytest.approx(0.999e-3, rel=1e-6)
 
 
+STACK = """m.xdut.xmb1_{k}.msky130_fd_pr__nfet_01v8:
+    model              = xdut.xmb1_{k}:nshort_model.1
+         id               {id}
+        vds               {vds}
+        vgs               {vgs}
+        vth               {vth}
+         gm               {gm}
+        gds               {gds}
+          w               4.2e-07
+          l               1.6e-05
+"""
+
+
+def with_stack(tmp_path, elements):
+    sizes = json.loads(json.dumps(FIXTURE_SIZES))
+    sizes["devices"].append(dict(mos("MB1", "nfet_01v8", 0.42, 16, 1), series=2))
+    text = DUMP.read_text() + "".join(STACK.format(k=k, **element) for k, element in elements.items())
+    return op_table.table_from(run_folder(tmp_path, text), sizes_file(tmp_path, sizes))
+
+
+def test_series_stack_is_one_unit_with_its_whole_vds(tmp_path):
+    drain_end = {"id": "1e-07", "vds": "0.3", "vgs": "0.45", "vth": "0.6", "gm": "5e-07", "gds": "3e-08"}
+    source_end = {"id": "1e-07", "vds": "0.4", "vgs": "0.75", "vth": "0.55", "gm": "1.4e-06", "gds": "2e-08"}
+    row = by_name(with_stack(tmp_path, {1: drain_end, 2: source_end}))["MB1"]
+    assert row.units == 1 and row.predicted is None
+    assert row.simulated["vds"] == pytest.approx(0.7, abs=1e-9)
+    assert row.simulated["veff"] == pytest.approx(0.2, abs=1e-9)
+    assert row.simulated["gm"] == pytest.approx(1.4e-6, rel=1e-9)
+    assert row.simulated["w_over_l"] == pytest.approx(0.42 / 32, rel=1e-9)
+
+
+def test_series_stack_missing_a_device_fails(tmp_path):
+    element = {"id": "1e-07", "vds": "0.3", "vgs": "0.45", "vth": "0.6", "gm": "5e-07", "gds": "3e-08"}
+    with pytest.raises(OpTableError, match="MB1: 0 of its 1 units"):
+        with_stack(tmp_path, {1: element})
+
+
 def test_unit_count_differing_from_the_prediction_fails(tmp_path):
     sizes = json.loads(json.dumps(FIXTURE_SIZES))
     sizes["budgets"]["tt_27"]["ops"]["M1"]["units"] = 4
@@ -262,14 +299,15 @@ def test_m1_row_matches_a_direct_operating_point(tmp_path):
     printed = re.findall(r"^(\w+)\s*=\s*\S+\s*$", log, re.MULTILINE)
     assert sorted(printed) == sorted(OP_FIGURES)
     m1 = by_name(op_table.table_from(bench, SIZES))["M1"]
-    assert m1.units == 13
+    fingers = json.loads(SIZES.read_text())["sizes"]["pair_fingers"]
+    assert m1.units == fingers
 
     direct = tmp_path / "direct"
     direct.mkdir()
     names = ["m1_id", "m1_gm", "m1_gds", "m1_vds", "m1_veff"]
-    figures = benchrun.run(probe_deck(tmp_path, range(1, 14)), direct, CELLS, names)
+    figures = benchrun.run(probe_deck(tmp_path, range(1, fingers + 1)), direct, CELLS, names)
     for name in names:
         assert m1.simulated[name[3:]] == pytest.approx(figures[name], rel=1e-3)
     # the pair carries half the tail, about 1.8 uA, and conducts with VSD and Id positive
     assert 1.5e-6 < m1.simulated["id"] < 2.2e-6
-    assert 0.3 < m1.simulated["vds"] < 1.0
+    assert 0.3 < m1.simulated["vds"] < 1.2

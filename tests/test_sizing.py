@@ -108,10 +108,10 @@ def test_slew_and_ugb_by_hand(built):
     # Co = 1 pF load + 100 fF bypass + 50 fF wiring + 0.74 fF resistor end + input gate + cascode drains
     load = 1e-12 + 100e-15 + 50e-15 + 0.74e-15 + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"]
     assert b["load_pf"] == pytest.approx(load * 1e12, rel=1e-9)
-    assert 1.2 < b["load_pf"] < 1.3
+    assert 1.25 < b["load_pf"] < 1.35
 
-    # SR = Itail / (Co + one more input gate), differential
-    slew = b["tail_ua"] * 1e-6 / (load + ops["M1"]["cgg"])
+    # SR = Itail / (Co without the bootstrapped input gate + 0.18 pF), differential
+    slew = b["tail_ua"] * 1e-6 / (load - ops["M1"]["cgg"] + 0.18e-12)
     assert b["slew_vus"] == pytest.approx(slew * 1e-6, rel=1e-9)
 
     # UGB = gm1 / (2 pi Co), gm1 = (gm/ID) Itail / 2
@@ -216,12 +216,44 @@ def test_missing_tables_fail_the_command(tmp_path, capsys):
     assert "no such table" in capsys.readouterr().err
 
 
+def test_pair_fingers_from_the_offset_row_by_hand(limits):
+    # 85 % of (2 mV)^2 leaves 1.844 mV for the difference, 1.304 mV a device; 10.89 mV um over
+    # 1.304 mV is sqrt(69.8 um2), 11.6 fingers of 6 by 1 um
+    assert sizing.pair_fingers(limits, 10.89e-3) == 12
+    offset = sizing.pair_offset(limits, 10.89e-3, 12)
+    assert offset["budget_mv"] == pytest.approx(1.8439, abs=1e-4)
+    assert offset["pair_sigma_mv"] == pytest.approx(math.sqrt(2) * 10.89 / math.sqrt(72), rel=1e-9)
+
+
+def test_pair_fingers_just_past_a_whole_finger(limits):
+    # the coefficient that asks for exactly 72 um2, and one just over it
+    sigma = math.sqrt(0.85) * 2e-3 / math.sqrt(2)
+    exact = sigma * math.sqrt(72)
+    assert sizing.pair_fingers(limits, exact) == 12
+    assert sizing.pair_fingers(limits, exact * 1.0001) == 13
+
+
+def test_share_and_fixed_units_by_hand():
+    # CMFB tail of 2 NMOS units (4 PMOS units), half mirrored 1:4 into the diode: 8 PMOS units;
+    # the share is 8/5 of that, 12.8, and the fixed part (2 PMOS units each) takes the rest of 44
+    assert sizing.share_nominal_units() == pytest.approx(12.8)
+    assert round((44 - 12.8) / 2) == 16
+
+
+def test_fixed_part_of_the_result(built):
+    assert built["sizes"]["fixed_units"] == round((built["sizes"]["tail_units"] - sizing.share_nominal_units()) / 2)
+
+
 def test_reference_output_without_a_figure_fails():
     text = "\n".join(f"{name} = 1.0" for name in reference.FIGURES if name != "tail_op_ua")
     with pytest.raises(ngspice.SimError, match="tail_op_ua"):
         reference.parse(text, "reference_tt_27")
     with pytest.raises(ngspice.SimError, match="found 2"):
         reference.parse(text + "\ntail_op_ua = 1\ntail_op_ua = 2", "reference_tt_27")
+    full = text + "\ntail_op_ua = 1"
+    with pytest.raises(ngspice.SimError, match=r"v\(vbn\)"):
+        reference.parse(full + "\nv(biass) = 0.7", "reference_tt_27", ("BIASS", "VBN"))
+    assert reference.parse(full + "\nv(biass) = 0.7\nv(vbn) = 0.75", "reference_tt_27", ("BIASS", "VBN"))["v(vbn)"] == 0.75
 
 
 # netlist records

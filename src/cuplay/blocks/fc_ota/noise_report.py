@@ -155,7 +155,8 @@ def device_of(vector):
     instance = path[1]
     if len(path) > 2 and instance.startswith("x"):
         instance = instance[1:]
-    return re.sub(r"_\d+$", "", instance).upper(), True
+    # units and series devices: XM3_2_4 is the fourth device of M3's second unit
+    return re.sub(r"(_\d+)+$", "", instance).upper(), True
 
 
 def _point(names, rows, frequency, path):

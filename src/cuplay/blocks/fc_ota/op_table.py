@@ -27,8 +27,9 @@ SPREAD_LIMIT_V = 1e-3
 
 # the second device of each matched pair takes its twin's prediction
 TWINS = {"M2": "M1", "M4": "M3", "M4C": "M3C", "M6": "M5", "M8": "M7", "M10": "M9", "MC2": "MC1", "MC4": "MC3"}
-# the start-up devices are off, and the sizing gives them no operating point
-UNPREDICTED = ("STARTUP1", "STARTUP2", "STARTUP3")
+# the start-up devices are off, and the sizing's tables do not reach the long sink and bias
+# devices, so it gives them no operating point
+UNPREDICTED = ("STARTUP1", "STARTUP2", "STARTUP3", "M3", "M4", "MS0", "MB1", "MB3")
 
 
 @dataclass(frozen=True)
@@ -148,11 +149,24 @@ def load_sizes(path):
 
 
 def _labels(device):
-    """Dump names of a device's units, as ngspice flattens the netlist writer's instances."""
-    if device.series != 1:
-        raise OpTableError(f"{device.name}: a series stack has no single Vds, so the table cannot take it")
+    """Dump names of a device's instances, as ngspice flattens the netlist writer's lines."""
     model = f"{KIT}{device.model}".lower()
     return [f"m.{INSTANCE}.{line.split()[0].lower()}.m{model}" for line in device.spice()]
+
+
+def _units(device):
+    """The dump names of each unit, from its drain end to its source end."""
+    labels = _labels(device)
+    return [labels[start:start + device.series] for start in range(0, len(labels), device.series)]
+
+
+def _stack(elements):
+    """A unit as one device: a series stack takes its Vds across all its devices and its current,
+    gm, gds, Vgs and Vth from the device at the source end."""
+    bottom = dict(elements[-1])
+    bottom["vds"] = sum(element["vds"] for element in elements)
+    bottom["l"] = sum(element["l"] for element in elements)
+    return bottom
 
 
 def _prediction(device, ops):
@@ -187,9 +201,10 @@ def rows(dump, devices, ops):
 
     found = {}
     for device in devices:
-        units = [dump[label] for label in _labels(device) if label in dump]
-        if not units:
+        present = [[dump[label] for label in unit if label in dump] for unit in _units(device)]
+        if not any(present):
             raise OpTableError(f"{device.name} is in the sizes but not in the dump")
+        units = [_stack(elements) for elements in present if len(elements) == device.series]
         if len(units) != device.units:
             raise OpTableError(f"{device.name}: {len(units)} of its {device.units} units are in the dump")
         vds = [unit["vds"] for unit in units]
@@ -287,7 +302,8 @@ def render(table, origin):
               f"``{DUMP}``. The predictions are the sizing's operating points at {CORNER} "
               f"(``budgets[\"{CORNER}\"][\"ops\"]`` in the sizing result).")
     method = ("Id, gm and gds are summed over the units of a device, Vds and Veff (Vgs - Vth) are given per "
-              "device and W/L per unit. M2, M4, M4C, M6, M8, M10, MC2 and MC4 are compared with the "
+              "device and W/L per unit. A series stack counts as one unit, with its Vds across the whole "
+              "stack and its other figures from the device at its source end. M2, M4, M4C, M6, M8, M10, MC2 and MC4 are compared with the "
               "prediction for their twin. Both sides give PMOS values as positive magnitudes (VSD, VSG, Vth "
               "and the source-to-drain current). The sizing writes them that way, and BSIM4 in ngspice "
               "reports vds, vgs, vth and id multiplied by the device type. A deviation is the simulated value "

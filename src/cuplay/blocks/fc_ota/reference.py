@@ -53,9 +53,10 @@ class Run:
     nodes: dict
 
 
-def deck(corner, library, tail, pair, vdd, vcm, fold):
+def deck(corner, library, tail, pair, vdd, vcm, fold, branches=(), probes=()):
     """The reference with the tail and a replica of the input pair on it, gates at VCM and
-    drains held near the folding node. Supplies ramp from zero; read at READ_US, then op."""
+    drains held near the folding node, and the bias branches that hang on BIASP and BIASN.
+    Supplies ramp from zero; read at READ_US, then op, which also gives the probed nodes."""
     lines = [f"* fc_ota reference at {corner['name']}",
              f".lib {library} {corner['process']}",
              f".temp {corner['temp']}",
@@ -74,6 +75,8 @@ def deck(corner, library, tail, pair, vdd, vcm, fold):
         lines += device.spice()
     lines += Mos("TAILREF", "pfet_01v8", "TAIL_D", "BIASP", "VDD", "VDD", *UNIT_P, tail).spice()
     lines += Mos("PAIRREF", "pfet_01v8_lvt", "FOLD", "VCM", "TAIL", "TAIL", pair[0], pair[1], 2 * pair[2]).spice()
+    for device in branches:
+        lines += device.spice()
     lines += [".control",
               f"tran 0.05u {READ_US}u",
               "let last = length(time) - 1",
@@ -93,6 +96,7 @@ def deck(corner, library, tail, pair, vdd, vcm, fold):
               "op",
               "let tail_op_ua = 1e6 * i(Vtail)",
               "print tail_op_ua",
+              *[f"print v({node})" for node in probes],
               ".endc", ".end"]
     return lines
 
@@ -101,32 +105,33 @@ FIGURES = ("tail_ua", "branch_ua", "startup_na", "supply_ua", "v_tail", "v_biasp
            "v_refx", "v_refa", "v_start", "tail_op_ua")
 
 
-def parse(output, name):
+def parse(output, name, probes=()):
     found = {}
-    for figure in FIGURES:
-        values = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    for figure in FIGURES + tuple(f"v({node.lower()})" for node in probes):
+        values = re.findall(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
         if len(values) != 1:
             raise ngspice.SimError(f"{name}: expected one {figure} line, found {len(values)}")
         found[figure] = float(values[0])
     return found
 
 
-def run_corner(corner, folder, tail, pair, vdd, vcm, fold, library):
+def run_corner(corner, folder, tail, pair, vdd, vcm, fold, library, branches=(), probes=()):
     name = f"reference_{corner['name']}"
-    output = ngspice.run(Path(folder) / name, deck(corner, library, tail, pair, vdd, vcm, fold), name,
-                         TIMEOUT_SECONDS)
-    values = parse(output, name)
+    output = ngspice.run(Path(folder) / name, deck(corner, library, tail, pair, vdd, vcm, fold, branches, probes),
+                         name, TIMEOUT_SECONDS)
+    values = parse(output, name, probes)
     if values["branch_ua"] < 0.01 or values["tail_op_ua"] < 0.01:
         raise ngspice.SimError(f"{name}: the reference is off (branch {values['branch_ua']:g} uA, "
                                f"tail at the operating point {values['tail_op_ua']:g} uA)")
     nodes = {key[2:]: value for key, value in values.items() if key.startswith("v_")}
+    nodes.update({node.lower(): values[f"v({node.lower()})"] for node in probes})
     return Run(corner["name"], values["tail_ua"], values["tail_op_ua"], values["branch_ua"],
                values["startup_na"], values["supply_ua"], nodes)
 
 
-def run_all(corners, folder, tail, pair, vdd, vcm, fold, jobs):
+def run_all(corners, folder, tail, pair, vdd, vcm, fold, jobs, branches=(), probes=()):
     library = ngspice.kit_library()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda corner: run_corner(corner, folder, tail, pair, vdd, vcm, fold, library),
-                             corners))
+        runs = list(pool.map(lambda corner: run_corner(corner, folder, tail, pair, vdd, vcm, fold, library,
+                                                       branches, probes), corners))
     return {run.corner: run for run in runs}

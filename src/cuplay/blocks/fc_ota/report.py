@@ -12,6 +12,7 @@ CLOSURE = [
     ("cm_pm_deg", "loop_cm.pm_deg", "min", "cm_phase_deg", "deg", False),
     ("vocm_error_mv", "op.vocm_error_mv", "max", None, "mV", False),
     ("noise_nv", "noise.vn_100k_nv", "max", None, "nV/rtHz", True),
+    ("swing_vpp", "swing.vpp_diff", "min", None, "Vpp", True),
 ]
 
 
@@ -76,6 +77,7 @@ def summary(result):
 def render(result, design, limits):
     budgets = result["budgets"]
     sizes = result["sizes"]
+    offset = result["offset"]
     rows, window_closes, tight = closure(result, design, limits)
     out = ["=================",
            "fc_ota sizing",
@@ -96,15 +98,26 @@ def render(result, design, limits):
            "after the ramp. The same deck then solves the operating point, and the two tails are listed",
            "side by side. Every other device is biased from that run through the corner's tables.",
            "",
-           "The pair, the cascodes and the bias stacks are sized at tt and 27 C by gm/ID. The tail count",
+           "The cascodes are sized at tt and 27 C by gm/ID. The input pair's area comes from the",
+           "offset row: it may take 85 % of the row's variance, and the kit's threshold mismatch",
+           f"coefficient gives {sizes['pair_fingers']} fingers of {_f(offset['finger_w'])} by {_f(offset['finger_l'])} um a side, a sigma of",
+           f"{_f(offset['pair_sigma_mv'])} mV for the pair's difference against a budget of {_f(offset['budget_mv'])} mV. The tail count",
            "is the smallest that puts the tail over the slew and bandwidth floors at every corner. The",
            "sense resistors are the fewest segments that keep the gain margin at every corner, from each",
            "corner's Rout.",
            "",
-           "Three choices come from schematic runs of the whole OTA at the 15 corners, because the",
-           "tables do not hold them: the VBP headroom diode (a 0.6 um lvt device, which the 6 um tables",
-           "misplace by about 70 mV), the CMFB pair in weak inversion (1/1 um), and one unit more in the",
-           "fixed part of each sink than in its CMFB share, which centres the common-mode error.",
+           "The sinks run in strong inversion. Their fixed part is 0.5/16 um units mirrored from BIASS,",
+           "and the cascode gates come from one strong-inversion diode each (VBN, VBP), fed from the",
+           "reference. These devices are longer than the tables hold, so the same ramp run",
+           "holds the bias branches and gives BIASS, VBN and VBP, and a second run per corner gives the",
+           "current, gm, gds and 100 kHz noise of one side's fixed part and share at the folding node",
+           "predicted from VBN. The swing estimate stops each output where its cascode keeps its table",
+           "vdsat plus four thermal voltages.",
+           "",
+           "Some choices come from schematic runs of the whole OTA at the 15 corners, because the",
+           "tables do not hold them: the sink and bias units, the share's 0.5/8 um unit (a longer one",
+           "cost the common-mode loop its margin), the CMFB pair in weak inversion (4/4 um), and the",
+           "0.18 pF of slew load besides the output's own.",
            "",
            "Note that the tables hold no drain junction (the kit's subcircuits default AD and PD to 0).",
            "The folding-node pole therefore adds an estimate from the kit's junction capacitance and",
@@ -146,6 +159,20 @@ def render(result, design, limits):
             "ngspice drops, moves only the sense resistors' load on the output and the divider's current.",
             "The columns marked tc apply it (1.17 of nominal at -40 C, 0.78 at 125 C) to both.", ""]
 
+    out += ["Sinks, swing and noise", "======================", "",
+            "Folding node and top node at zero differential output, the output range the cascodes",
+            "leave, the sinks run's figures for one side (noise referred to the input), and the total",
+            "input noise at 100 kHz.", ""]
+    sink_rows = []
+    for corner, b in budgets.items():
+        fixed, share = b["sinks"]["fixed"], b["sinks"]["share"]
+        sink_rows.append([f"``{corner}``", _f(b["nodes"]["FOLD"]), _f(b["nodes"]["TOP"]), _f(b["out_low_v"]),
+                          _f(b["out_high_v"]), _f(b["swing_vpp"]), _f(fixed["id_ua"]), _f(fixed["gm_us"]),
+                          _f(fixed["noise_nv"]), _f(b["share_ua"]), _f(share["noise_nv"]), _f(b["noise_nv"], 4)])
+    out += _table(["Corner", "Fold (V)", "Top (V)", "Out low (V)", "Out high (V)", "Swing (Vpp)",
+                   "Fixed (uA)", "Fixed gm (uS)", "Fixed (nV/rtHz)", "Share (uA)", "Share (nV/rtHz)",
+                   "Noise (nV/rtHz)"], sink_rows)
+
     out += ["Common-mode loop and reference", "==============================", "",
             "p2 is the pole at CMFB_OUT, the diode's gm over its gate load with both share devices.",
             "The unity-gain frequency counts the bypass and sense-node capacitive divider. The",
@@ -162,11 +189,13 @@ def render(result, design, limits):
             "sinks.", ""]
 
     out += ["Devices", "=======", "",
-            "Each device is repeated ``units`` times, W is per instance. Nets as in the netlist.", ""]
+            "Each device is repeated ``units`` times, W is per instance, and a length written N x L",
+            "is N devices in series. Nets as in the netlist.", ""]
     device_rows = []
     for device in result["devices"]:
         if device["kind"] == "mos":
-            device_rows.append([device["name"], device["model"], _f(device["w"]), _f(device["l"]),
+            length = _f(device["l"]) if device.get("series", 1) == 1 else f"{device['series']} x {_f(device['l'])}"
+            device_rows.append([device["name"], device["model"], _f(device["w"]), length,
                                 str(device["units"]),
                                 f"{device['drain']} {device['gate']} {device['source']} {device['body']}"])
     out += _table(["Name", "Model", "W (um)", "L (um)", "Units", "D G S B"], device_rows)
@@ -178,8 +207,9 @@ def render(result, design, limits):
             f"{_f(sizes['bypass_side'])} by {_f(sizes['bypass_side'])} um across each sense resistor.", ""]
 
     out += ["Operating points at tt and 27 C", "===============================", "",
-            "From the tables at the bias of the reference run. The second device of each pair (M2, M4,",
-            "M6, M8, M10) matches the first. The start-up devices are off and are not listed.", ""]
+            "From the tables at the bias of the reference run. The second device of each pair (M2, M4C,",
+            "M6, M8, M10) matches the first. M3, M4, MS0, MB1 and MB3 are longer than the tables",
+            "hold, and the start-up devices are off; neither is listed.", ""]
     op_rows = []
     for name, op in budgets[result["design_corner"]]["ops"].items():
         op_rows.append([name, _f(op["vds"]), _f(op["vgs"]), _f(op["veff"]), _f(op["id"] * 1e6),

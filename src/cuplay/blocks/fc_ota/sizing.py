@@ -8,15 +8,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ...sizing import lut, ngspice
-from . import reference, report, spec
+from ...sizing import lut, mismatch, ngspice
+from . import reference, report, sinks, spec
 from .devices import Chain, Mim, Mos, record
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 DESIGN_CORNER = "tt_27"
-HOT_CORNER = "ff_125"
 
 # res_xhigh_po segment of the sense chain cell: ngspice op of res_sense_w0p35 with the combined
 # library, 94.58 MOhm over 282 segments; the model lumps 0.74 fF at each segment end
@@ -27,41 +26,61 @@ RESISTOR_UM2_PER_MOHM = 110.0
 # zero-bias area capacitance (nsd 1.35, psd 0.74 fF/um2) over a 0.29 um drain strip
 JUNCTION_F_PER_UM = {"n": 1.35e-15 * 0.29, "p": 0.74e-15 * 0.29}
 NODE_WIRING_F = 20e-15
+# Slew load besides the output's own: the schematic runs of the 13-finger 0.5 um pair and of the
+# 12-finger 1 um pair slewed alike (1.33 pF at ss_m40), which is the load without the input gate
+# plus 0.16 to 0.19 pF at ss_m40, tt_27 and fs_125. The pair's body is the tail node, which
+# follows the gates during a slew, so the gate is left out and this figure added.
+SLEW_EXTRA_F = 0.18e-12
 MIM_F_PER_UM2 = 2.0e-15
 # the kit's res_xhigh_po temperature coefficients, which ngspice drops (tnom 25 C)
 RESISTOR_TC = (-2.47e-3, 2.7e-6)
 
 # procedure choices
-PAIR_L, PAIR_FINGER, PAIR_GM_ID = 0.5, 6.0, 20.0
+PAIR_L, PAIR_FINGER, PAIR_GM_ID = 1.0, 6.0, 20.0
+# share of the offset row's variance left to the input pair; its area follows from the kit's
+# mismatch coefficient
+PAIR_OFFSET_VARIANCE = 0.85
 CASCODE_N_L, CASCODE_N_GM_ID = 4.0, 20.0
 CASCODE_P_L, CASCODE_P_GM_ID = 1.0, 15.0
 FINGER = 2.0
 LVT_FINGER = 6.0
-LVT_W_MIN = 0.6
-FOLD_HOT = 0.40            # folding node at the hot corner, set by the bottom diode of VBN
-# Headroom diode of VBP, which sets the top sources' VSD. The tables hold 6 um lvt fingers
-# only, and a 0.6 um device sits about 70 mV lower in VSG at fs and 125 C, so this size comes
-# from schematic runs at the 15 corners: L = 1 left 0.11 V on the top sources at fs_125
-# (58 dB of gain), L = 4 left 0.10 V on the PMOS cascodes at sf_m40.
-VBP_TOP = (LVT_W_MIN, 2.0)
+FOLD_HOT = 0.30            # folding node held under the reference run's pair replica
+# Sinks in strong inversion. The fixed part of each sink is 16 units of 0.5/16 um nfet, mirrored
+# from BIASS, a diode of two such units fed by four PMOS units from BIASP. Series stacks of 8 um
+# devices were quieter in the kit's models (16.6 against 24.3 nV/rtHz at the input for one side,
+# 2.67 uA, tt_27), but a diode of stacked devices stalled the power-up transient at ss_125 and
+# sf_27, and the diode must be the sinks' own unit. The CMFB share is a shorter 0.5/8 um unit,
+# because its gates and those of the CMFB diode load CMFB_OUT.
+SINK_UNIT = (0.5, 16.0, 1)
+BIASS_FEED, BIASS_UNITS = 4, 2
+SHARE_UNIT = (0.5, 8.0)
+# The share's nominal current is 8/5 of the diode's 8 PMOS units, 12.8 of the 44 each sink needs;
+# the fixed part takes the rest, rounded to whole units.
+SHARE_UNITS, CMFB_DIODE_UNITS = 8, 5
 CMFB_TAIL_UNITS = 2        # NMOS units from BIASN
-# diode branch over one side of the CMFB pair; four diode units rather than two cut the
-# share mirror's mismatch by 1.4 and raise the pole at CMFB_OUT, for 0.3 uA more supply
 CMFB_MIRROR = 4
-CMFB_DIODE_UNITS = 4
 CMFB_LOAD = (2.0, 2.0)
 # CMFB pair in weak inversion, so its tail keeps its VDS and the error stays small; at
 # 0.42/4 um the tail sat at 0.15 to 0.27 V and the common-mode error reached 17 mV
 CMFB_PAIR = (4.0, 4.0)
-SHARE_L = 1.0
-# One unit more in the fixed part than in the share keeps the common-mode error small: at
-# tt_27, sf_m40, fs_125 and ss_125 the outputs sat 2.8 to 6.5 mV high with equal parts and
-# 3.7 to 4.0 mV low with this one in the schematic runs.
-FIXED_EXTRA = 1
+# Cascode gates from one strong-inversion diode each, of the cascode's own kind, so that the
+# folding node and the top node follow an overdrive voltage, not a threshold, over the corners.
+# VBN: two PMOS units into 0.45/20 um x 2 in series. A diode of three or four such devices in
+# series stalled the power-up transient at fs_27 and fs_125 (no 2 us of it in 90 s, where the
+# two-device diode ran 10 us in 7 s), and 0.42 um at 20 um is the bin that fails at ss. One
+# device this long would leave the folding node about 0.15 V lower.
+# VBP: half an NMOS unit into 0.6/8 um x 2 of lvt, which leaves the top sources 0.18 to
+# 0.31 V (tables, the 15 corners).
+VBN_FEED, VBN_DIODE = 2, (0.45, 20.0, 2)
+VBP_FEED_W, VBP_DIODE = 2.0, (0.6, 8.0, 2)
+BIAS_PROBES = ("BIASS", "VBN", "VBP")
 TAIL_STEP = 4              # keeps the top sources and both sink parts whole
 PASSES = 3
 GAIN_SEGMENTS_MAX = 600
 AREA_FACTOR = 3.0          # diffusion, contacts and wiring around each gate
+# drain-source voltage a weak-inversion cascode needs for its output resistance, over its
+# table vdsat, in thermal voltages; the swing estimate stops each output there
+CASCODE_UT = 4.0
 
 
 class SizingError(Exception):
@@ -149,39 +168,50 @@ def _ratio_clm(table, l, vgs, vds, vds_reference):
 
 # devices
 
+def bias_branches():
+    """The sink and cascode bias branches, which hang on BIASP and BIASN only."""
+    wp, lp = reference.UNIT_P
+    ln = reference.UNIT_N[1]
+    sw, sl, ss = SINK_UNIT
+    return [
+        Mos("MS1", "pfet_01v8", "BIASS", "BIASP", "VDD", "VDD", wp, lp, BIASS_FEED),
+        Mos("MS0", "nfet_01v8", "BIASS", "BIASS", "VSS", "VSS", sw, sl, BIASS_UNITS, ss),
+        Mos("MB0", "pfet_01v8", "VBN", "BIASP", "VDD", "VDD", wp, lp, VBN_FEED),
+        Mos("MB1", "nfet_01v8", "VBN", "VBN", "VSS", "VSS", VBN_DIODE[0], VBN_DIODE[1], 1, VBN_DIODE[2]),
+        Mos("MB3", "pfet_01v8_lvt", "VBP", "VBP", "VDD", "VDD", VBP_DIODE[0], VBP_DIODE[1], 1, VBP_DIODE[2]),
+        Mos("MB5", "nfet_01v8", "VBP", "BIASN", "VSS", "VSS", VBP_FEED_W, ln),
+    ]
+
+
 def devices(sizes):
     """Every device of the OTA from the sizes; the netlist writer takes this list as it is."""
     wp, lp = reference.UNIT_P
     wn, ln = reference.UNIT_N
     n0 = sizes["tail_units"]
     pair, ncas, pcas = sizes["pair_fingers"], sizes["cascode_n_fingers"], sizes["cascode_p_fingers"]
-    l_c, l_share = sizes["cmfb_pair_l"], sizes["share_l"]
+    sw, sl, ss = SINK_UNIT
+    hw, hl = SHARE_UNIT
     found = [Mos("M0", "pfet_01v8", "TAIL", "BIASP", "VDD", "VDD", wp, lp, n0)]
     for side, (inp, fold, top, out) in enumerate((("INP", "FOLD1", "TOP1", "OUTN"), ("INN", "FOLD2", "TOP2", "OUTP"))):
         k = side + 1
         found += [
             Mos(f"M{k}", "pfet_01v8_lvt", fold, inp, "TAIL", "TAIL", PAIR_FINGER, PAIR_L, pair),
-            Mos(f"M{k + 2}", "nfet_01v8", fold, "BIASN", "VSS", "VSS", wn, ln, sizes["fixed_units"]),
-            Mos(f"M{k + 2}C", "nfet_01v8", fold, "CMFB_IN", "VSS", "VSS", FINGER, l_share, sizes["share_units"]),
+            Mos(f"M{k + 2}", "nfet_01v8", fold, "BIASS", "VSS", "VSS", sw, sl, sizes["fixed_units"], ss),
+            Mos(f"M{k + 2}C", "nfet_01v8", fold, "CMFB_IN", "VSS", "VSS", hw, hl, sizes["share_units"]),
             Mos(f"M{k + 4}", "nfet_01v8", out, "VBN", fold, "VSS", FINGER, CASCODE_N_L, ncas),
             Mos(f"M{k + 6}", "pfet_01v8_lvt", out, "VBP", top, top, LVT_FINGER, CASCODE_P_L, pcas),
             Mos(f"M{k + 8}", "pfet_01v8", top, "BIASP", "VDD", "VDD", wp, lp, n0 // 2),
         ]
     found += [
         Mos("MC0", "nfet_01v8", "CMT", "BIASN", "VSS", "VSS", wn, ln, CMFB_TAIL_UNITS),
-        Mos("MC1", "nfet_01v8", "CM1", "SENSE", "CMT", "VSS", sizes["cmfb_pair_w"], l_c),
-        Mos("MC2", "nfet_01v8", "CM2", "VCM", "CMT", "VSS", sizes["cmfb_pair_w"], l_c),
+        Mos("MC1", "nfet_01v8", "CM1", "SENSE", "CMT", "VSS", sizes["cmfb_pair_w"], sizes["cmfb_pair_l"]),
+        Mos("MC2", "nfet_01v8", "CM2", "VCM", "CMT", "VSS", sizes["cmfb_pair_w"], sizes["cmfb_pair_l"]),
         Mos("MC3", "pfet_01v8", "CM1", "CM1", "VDD", "VDD", *CMFB_LOAD),
         Mos("MC4", "pfet_01v8", "CM2", "CM2", "VDD", "VDD", *CMFB_LOAD),
         Mos("MC5", "pfet_01v8", "CMFB_OUT", "CM1", "VDD", "VDD", *CMFB_LOAD, CMFB_MIRROR),
-        Mos("MC6", "nfet_01v8", "CMFB_OUT", "CMFB_OUT", "VSS", "VSS", FINGER, l_share, CMFB_DIODE_UNITS),
-        Mos("MB0", "pfet_01v8", "VBN", "BIASP", "VDD", "VDD", wp, lp),
-        Mos("MB1", "nfet_01v8", "VBN1", "VBN1", "VSS", "VSS", sizes["vbn_bottom_w"], sizes["vbn_bottom_l"]),
-        Mos("MB2", "nfet_01v8", "VBN", "VBN", "VBN1", "VSS", sizes["vbn_top_w"], CASCODE_N_L),
-        Mos("MB3", "pfet_01v8_lvt", "VBP1", "VBP1", "VDD", "VDD", sizes["vbp_top_w"], sizes["vbp_top_l"]),
-        Mos("MB4", "pfet_01v8_lvt", "VBP", "VBP", "VBP1", "VBP1", sizes["vbp_bottom_w"], CASCODE_P_L),
-        Mos("MB5", "nfet_01v8", "VBP", "BIASN", "VSS", "VSS", wn, ln),
+        Mos("MC6", "nfet_01v8", "CMFB_OUT", "CMFB_OUT", "VSS", "VSS", hw, hl, sizes["cmfb_diode_units"]),
     ]
+    found += bias_branches()
     found += reference.core()
     found += [
         Chain("RS1", "OUTP", "SENSE", "VSS", sizes["sense_segments"], "fc_ota_rsense"),
@@ -194,56 +224,64 @@ def devices(sizes):
     return found
 
 
-def _grid(value):
-    return max(0.42, round(value / 0.005) * 0.005)
-
-
-def _lvt_width(value):
-    # an lvt device of W near 0.545 um takes a bin whose pclm turns negative at ff and -40 C
-    return max(LVT_W_MIN, _grid(value))
-
-
 # one corner
 
-def evaluate(ctx, corner, run, sizes):
-    """Budget and device operating points at one corner, with the reference's run."""
+def _bias(ctx, corner, run, sizes):
+    """Branch currents and the folding and top nodes at one corner, from the bias run's nodes."""
+    design = ctx.design
+    tables = ctx.tables[corner]
+    tn, tp, tl = tables["nfet_01v8"], tables["pfet_01v8"], tables["pfet_01v8_lvt"]
+    group = {device.name: device for device in devices(sizes) if isinstance(device, Mos)}
+    vdd, vcm = design.supply_v, design.vcm_v
+    biasp = run.nodes["biasp"]
+    unit_n = run.branch_ua * 1e-6
+    unit_p = unit_n / reference.PAIR_UNITS
+    vsg_mirror = vdd - biasp
+
+    # top sources under the VBP diode's gate
+    top = sizes["tail_units"] // 2 * unit_p
+    y = vdd - 0.3
+    for _ in range(20):
+        vsg7 = _vgs(tl, CASCODE_P_L, max(y - vcm, 0.05), 0.0, top, group["M7"].w_total)
+        y = run.nodes["vbp"] + vsg7
+        top = sizes["tail_units"] // 2 * unit_p * _ratio_clm(tp, reference.UNIT_P[1], vsg_mirror, vdd - y, vsg_mirror)
+
+    # folding node under the VBN diode's gate
+    fold = FOLD_HOT
+    for _ in range(40):
+        vgs5 = _vgs(tn, CASCODE_N_L, vcm - fold, fold, top, group["M5"].w_total)
+        fold = 0.5 * fold + 0.5 * max(run.nodes["vbn"] - vgs5, 0.02)
+
+    # the share carries what the pair and the top source leave to it over the fixed part's mirror ratio
+    fixed = sizes["fixed_units"] * BIASS_FEED * unit_p / BIASS_UNITS
+    share = run.tail_ua * 1e-6 / 2 + top - fixed
+    if share <= 0:
+        raise SizingError(f"{corner}: the fixed part of the sinks carries more than the branch needs")
+    vgs_share = _vgs(tn, SHARE_UNIT[1], fold, 0.0, share, group["M3C"].w_total)
+    return {"top": top, "y": y, "vsg7": vsg7, "fold": fold, "vgs5": vgs5, "fixed": fixed, "share": share,
+            "vgs_share": vgs_share, "unit_n": unit_n, "unit_p": unit_p}
+
+
+def sink_groups(sizes, run, bias):
+    """One side's fixed part and share, at the gates the sinks run holds them."""
+    group = {device.name: device for device in devices(sizes) if isinstance(device, Mos)}
+    return {"fixed": (group["M3"], run.nodes["biass"]), "share": (group["M3C"], bias["vgs_share"])}
+
+
+def evaluate(ctx, corner, run, sizes, sink_run):
+    """Budget and device operating points at one corner, with the reference's and the sinks' runs."""
     design = ctx.design
     tables = ctx.tables[corner]
     tn, tp, tl = tables["nfet_01v8"], tables["pfet_01v8"], tables["pfet_01v8_lvt"]
     group = {device.name: device for device in devices(sizes) if isinstance(device, Mos)}
     vdd, vcm = design.supply_v, design.vcm_v
     biasp, biasn = run.nodes["biasp"], run.nodes["biasn"]
-    unit_n = run.branch_ua * 1e-6
-    unit_p = unit_n / reference.PAIR_UNITS
     tail = run.tail_ua * 1e-6
     vsg_mirror = vdd - biasp
+    bias = _bias(ctx, corner, run, sizes)
+    unit_n, unit_p = bias["unit_n"], bias["unit_p"]
+    top, y, vsg7, fold, vgs5 = bias["top"], bias["y"], bias["vsg7"], bias["fold"], bias["vgs5"]
     ops = {}
-
-    # VBN stack and folding node
-    current_bn = unit_p
-    vgs_b1 = _diode(tn, group["MB1"].l, group["MB1"].w_total, current_bn)
-    vgs_b2 = _diode(tn, group["MB2"].l, group["MB2"].w_total, current_bn, vsb=vgs_b1)
-    vbn = vgs_b1 + vgs_b2
-
-    # VBP stack
-    current_bp = unit_n
-    vsg_b3 = _diode(tl, group["MB3"].l, group["MB3"].w_total, current_bp)
-    vsg_b4 = _diode(tl, group["MB4"].l, group["MB4"].w_total, current_bp)
-    vbp = vdd - vsg_b3 - vsg_b4
-
-    # top sources, PMOS cascodes
-    top = sizes["tail_units"] // 2 * unit_p
-    y = vdd - 0.4
-    for _ in range(20):
-        vsg7 = _vgs(tl, CASCODE_P_L, y - vcm, 0.0, top, group["M7"].w_total)
-        y = vbp + vsg7
-        top = sizes["tail_units"] // 2 * unit_p * _ratio_clm(tp, reference.UNIT_P[1], vsg_mirror, vdd - y, vsg_mirror)
-
-    # NMOS cascodes, folding node
-    fold = FOLD_HOT
-    for _ in range(20):
-        vgs5 = _vgs(tn, CASCODE_N_L, vcm - fold, fold, top, group["M5"].w_total)
-        fold = vbn - vgs5
 
     # input pair
     half = tail / 2
@@ -252,9 +290,13 @@ def evaluate(ctx, corner, run, sizes):
         vsg1 = _vgs(tl, PAIR_L, source - fold, 0.0, half, group["M1"].w_total)
         source = vcm + vsg1
 
-    # sinks: fixed part from BIASN, the rest from the CMFB share
-    fixed = tn.at(l=group["M3"].l, vds=fold, vsb=0, vgs=biasn)["id_w"] * group["M3"].w_total
+    # sinks: the fixed part as run, the share carries the rest
+    fixed_run, share_run = sink_run["fixed"], sink_run["share"]
+    fixed = fixed_run["id"]
     share = half + top - fixed
+    if share <= 0:
+        raise SizingError(f"{corner}: the fixed part of the sinks carries more than the branch needs")
+    vgs_share = _vgs(tn, SHARE_UNIT[1], fold, 0.0, share, group["M3C"].w_total)
 
     # CMFB amplifier
     cmt = vcm - 0.5
@@ -269,13 +311,12 @@ def evaluate(ctx, corner, run, sizes):
     nominal_share = (diode_current * group["M3C"].units / group["MC6"].units
                      * _ratio_clm(tn, group["MC6"].l, vgs6, fold, vgs6))
 
-    # operating points
+    # operating points from the tables; M3, MS0, MB1 and MB3 are longer than they hold
+    current_bn = VBN_FEED * unit_p
+    current_bp = VBP_FEED_W / reference.UNIT_N[0] * unit_n
+    current_bs = BIASS_FEED * unit_p
     ops["M0"] = _op(tp, "M0", group["M0"], vdd - source, 0.0, vsg_mirror, current=tail)
     ops["M1"] = _op(tl, "M1", group["M1"], source - fold, 0.0, vsg1, current=half)
-    ops["M3"] = _op(tn, "M3", group["M3"], fold, 0.0, biasn)
-    vgs_share = _vgs(tn, group["M3C"].l, fold, 0.0, share, group["M3C"].w_total) if share > 0 else None
-    if vgs_share is None:
-        raise SizingError(f"{corner}: the fixed part of the sinks carries more than the branch needs")
     ops["M3C"] = _op(tn, "M3C", group["M3C"], fold, 0.0, vgs_share, current=share)
     ops["M5"] = _op(tn, "M5", group["M5"], vcm - fold, fold, vgs5, current=top)
     ops["M7"] = _op(tl, "M7", group["M7"], y - vcm, 0.0, vsg7, current=top)
@@ -285,12 +326,9 @@ def evaluate(ctx, corner, run, sizes):
     ops["MC3"] = _op(tp, "MC3", group["MC3"], vsg_c3, 0.0, vsg_c3, current=current_c / 2)
     ops["MC5"] = _op(tp, "MC5", group["MC5"], vdd - vgs6, 0.0, vsg_c3, current=diode_current)
     ops["MC6"] = _op(tn, "MC6", group["MC6"], vgs6, 0.0, vgs6, current=diode_current)
-    ops["MB0"] = _op(tp, "MB0", group["MB0"], vdd - vbn, 0.0, vsg_mirror, current=current_bn)
-    ops["MB1"] = _op(tn, "MB1", group["MB1"], vgs_b1, 0.0, vgs_b1, current=current_bn)
-    ops["MB2"] = _op(tn, "MB2", group["MB2"], vgs_b2, vgs_b1, vgs_b2, current=current_bn)
-    ops["MB3"] = _op(tl, "MB3", group["MB3"], vsg_b3, 0.0, vsg_b3, current=current_bp)
-    ops["MB4"] = _op(tl, "MB4", group["MB4"], vsg_b4, 0.0, vsg_b4, current=current_bp)
-    ops["MB5"] = _op(tn, "MB5", group["MB5"], vbp, 0.0, biasn, current=current_bp)
+    ops["MS1"] = _op(tp, "MS1", group["MS1"], vdd - run.nodes["biass"], 0.0, vsg_mirror, current=current_bs)
+    ops["MB0"] = _op(tp, "MB0", group["MB0"], vdd - run.nodes["vbn"], 0.0, vsg_mirror, current=current_bn)
+    ops["MB5"] = _op(tn, "MB5", group["MB5"], run.nodes["vbp"], 0.0, biasn, current=current_bp)
     refx, refa = run.nodes["refx"], run.nodes["refa"]
     ops["REF1"] = _op(tp, "REF1", group["REF1"], vdd - refx, 0.0, vdd - refa, current=2 * unit_n)
     ops["REF2"] = _op(tp, "REF2", group["REF2"], refx - refa, vdd - refx, refx - refa, current=unit_n)
@@ -305,7 +343,7 @@ def evaluate(ctx, corner, run, sizes):
     bypass = design.bypass_ff * 1e-15
     load = (design.load_pf * 1e-12 + bypass + design.wiring_pf * 1e-12 + end
             + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"])
-    slew_load = load + ops["M1"]["cgg"]
+    slew_load = load - ops["M1"]["cgg"] + SLEW_EXTRA_F
 
     # speed
     gm1 = ops["M1"]["gm"]
@@ -314,17 +352,15 @@ def evaluate(ctx, corner, run, sizes):
     gmb5 = _gmb(tn, group["M5"], vcm - fold, fold, vgs5, top)
     junction = (JUNCTION_F_PER_UM["p"] * group["M1"].w_total
                 + JUNCTION_F_PER_UM["n"] * (group["M3"].w_total + group["M3C"].w_total + group["M5"].w_total))
-    fold_cap = (ops["M1"]["cdd"] + ops["M3"]["cdd"] + ops["M3C"]["cdd"] + ops["M5"]["cgg"] + junction
-                + NODE_WIRING_F)
+    fold_cap = ops["M1"]["cdd"] + ops["M3C"]["cdd"] + ops["M5"]["cgg"] + junction + NODE_WIRING_F
     fold_pole = (ops["M5"]["gm"] + gmb5) / (2 * math.pi * fold_cap)
     pm = 90 - math.degrees(math.atan(ugb / fold_pole))
 
     # gain
-    g_fold = ops["M1"]["gds"] + ops["M3"]["gds"] + ops["M3C"]["gds"]
+    g_fold = ops["M1"]["gds"] + fixed_run["gds"] + ops["M3C"]["gds"]
     g_in = ops["M5"]["gm"] + gmb5 + ops["M5"]["gds"]
     r_down = (1 + g_in / g_fold) / ops["M5"]["gds"]
-    gmb7 = 0.0
-    r_up = (1 + (ops["M7"]["gm"] + gmb7 + ops["M7"]["gds"]) / ops["M9"]["gds"]) / ops["M7"]["gds"]
+    r_up = (1 + (ops["M7"]["gm"] + ops["M7"]["gds"]) / ops["M9"]["gds"]) / ops["M7"]["gds"]
     r_out = 1 / (1 / r_down + 1 / r_up)
     gm_eff = gm1 * g_in / (g_fold + g_in)
     sense = sizes["sense_segments"] * SEGMENT_OHM
@@ -333,9 +369,16 @@ def evaluate(ctx, corner, run, sizes):
     silicon = 1 + RESISTOR_TC[0] * delta + RESISTOR_TC[1] * delta ** 2
     gain_tc = 20 * math.log10(gm_eff / (1 / r_out + 1 / (sense * silicon)))
 
-    # supply
+    # swing: each output stops where its cascode runs out of headroom
+    thermal = BOLTZMANN * (tn.temp + 273.15) / CHARGE
+    headroom5 = ops["M5"]["vdsat"] + CASCODE_UT * thermal
+    headroom7 = ops["M7"]["vdsat"] + CASCODE_UT * thermal
+    out_low, out_high = fold + headroom5, y - headroom7
+    swing = 2 * (out_high - out_low)
+
+    # supply; the reference run's supply holds the bias branches too
     reference_ua = run.supply_ua - run.tail_ua
-    overhead = reference_ua * 1e-6 + current_bn + current_bp + current_c + diode_current
+    overhead = reference_ua * 1e-6 + current_c + diode_current
     divider = design.supply_v / (2 * sizes["divider_segments"] * SEGMENT_OHM)
     startup = run.startup_na * 1e-9
     supply = tail + 2 * top + overhead + divider + startup
@@ -366,12 +409,12 @@ def evaluate(ctx, corner, run, sizes):
     pm_cm = 90 - math.degrees(math.atan(ugb_cm / pole_out)) - math.degrees(math.atan(ugb_cm / pole_load))
     vocm_error = (nominal_share - share) / transconductance_cm
 
-    # noise at 100 kHz, referred to the differential input
+    # noise at 100 kHz, referred to the differential input; the share's run noise scales with its current
     kt = BOLTZMANN * (tn.temp + 273.15)
     noise_parts = {
         "M1": _noise(tl, group["M1"], source - fold, 0.0, vsg1, half),
-        "M3": _noise(tn, group["M3"], fold, 0.0, biasn, ops["M3"]["id"]),
-        "M3C": _noise(tn, group["M3C"], fold, 0.0, vgs_share, share),
+        "M3": fixed_run["noise"],
+        "M3C": share_run["noise"] * share / share_run["id"],
         "M9": _noise(tp, group["M9"], vdd - y, 0.0, vsg_mirror, top),
         "RS": 4 * kt / sense,
     }
@@ -400,10 +443,13 @@ def evaluate(ctx, corner, run, sizes):
         "r_out_mohm": r_out * 1e-6, "r_down_mohm": r_down * 1e-6, "r_up_mohm": r_up * 1e-6,
         "gain_db": gain, "gain_tc_db": gain_tc, "resistor_tc": silicon, "fold_pole_mhz": fold_pole * 1e-6, "pm_deg": pm,
         "noise_nv": noise * 1e9, "noise_parts": {key: value for key, value in noise_parts.items()},
+        "swing_vpp": swing, "out_low_v": out_low, "out_high_v": out_high,
+        "sinks": {name: {"id_ua": figures["id"] * 1e6, "gm_us": figures["gm"] * 1e6, "gds_ns": figures["gds"] * 1e9,
+                         "noise_nv": math.sqrt(figures["noise"]) / gm1 * 1e9} for name, figures in sink_run.items()},
         "cm_pole_mhz": pole_out * 1e-6, "cm_load_pole_mhz": pole_load * 1e-6, "cm_ugb_mhz": ugb_cm * 1e-6,
         "cm_pm_deg": pm_cm, "vocm_error_mv": vocm_error * 1e3, "tripled_ua": patched * 1e6,
-        "nodes": {"TAIL": source, "FOLD": fold, "TOP": y, "VBN": vbn, "VBN1": vgs_b1, "VBP": vbp,
-                  "VBP1": vdd - vsg_b3, "BIASP": biasp, "BIASN": biasn, "REFX": refx, "REFA": refa,
+        "nodes": {"TAIL": source, "FOLD": fold, "TOP": y, "VBN": run.nodes["vbn"], "VBP": run.nodes["vbp"],
+                  "BIASS": run.nodes["biass"], "BIASP": biasp, "BIASN": biasn, "REFX": refx, "REFA": refa,
                   "CMT": cmt, "CM1": vdd - vsg_c3, "CMFB_OUT": vgs6, "TAIL_RUN": run.nodes["tail"]},
         "ops": ops,
     }
@@ -411,41 +457,51 @@ def evaluate(ctx, corner, run, sizes):
 
 # sizes at the design corner
 
+def pair_fingers(limits, coefficient):
+    """Fewest pair fingers whose threshold mismatch keeps the pair inside its share of the offset
+    row: the difference of the two devices has sqrt(2) times the sigma of one."""
+    sigma = math.sqrt(PAIR_OFFSET_VARIANCE) * limits.statistic("op.vos_mv", "max", "sigma") * 1e-3 / math.sqrt(2)
+    area = (coefficient / sigma) ** 2
+    return math.ceil(area / (PAIR_FINGER * PAIR_L) - 1e-9)
+
+
+def pair_offset(limits, coefficient, fingers):
+    """The pair's difference sigma in mV with its budget from the offset row."""
+    sigma = math.sqrt(2) * mismatch.group_sigma(coefficient, "pfet_01v8_lvt", PAIR_FINGER, PAIR_L, fingers)
+    budget = math.sqrt(PAIR_OFFSET_VARIANCE) * limits.statistic("op.vos_mv", "max", "sigma")
+    return {"finger_w": PAIR_FINGER, "finger_l": PAIR_L, "pair_sigma_mv": sigma * 1e3, "budget_mv": budget}
+
+
+def share_nominal_units():
+    """The share's nominal current in PMOS units: the CMFB diode takes the mirrored half of the
+    CMFB tail, and the share is SHARE_UNITS to CMFB_DIODE_UNITS of it."""
+    diode = CMFB_MIRROR * CMFB_TAIL_UNITS * reference.PAIR_UNITS / 2
+    return diode * SHARE_UNITS / CMFB_DIODE_UNITS
+
+
 def choose(ctx, run, tail_units):
     design = ctx.design
     tables = ctx.tables[DESIGN_CORNER]
-    tn, tp, tl = tables["nfet_01v8"], tables["pfet_01v8"], tables["pfet_01v8_lvt"]
-    vcm = design.vcm_v
+    tn, tl = tables["nfet_01v8"], tables["pfet_01v8_lvt"]
     unit_n = run.branch_ua * 1e-6
     unit_p = unit_n / reference.PAIR_UNITS
-    tail = run.tail_ua * 1e-6
     top = tail_units // 2 * unit_p
 
-    pair = tl.at(l=PAIR_L, vds=0.6, vsb=0, gm_id=PAIR_GM_ID)
-    pair_fingers = max(1, round(tail / 2 / pair["id_w"] / PAIR_FINGER))
     ncas = tn.at(l=CASCODE_N_L, vds=0.4, vsb=0.4, gm_id=CASCODE_N_GM_ID)
     ncas_fingers = max(1, round(top / ncas["id_w"] / FINGER))
     pcas = tl.at(l=CASCODE_P_L, vds=0.4, vsb=0.4, gm_id=CASCODE_P_GM_ID)
     pcas_fingers = max(1, round(top / pcas["id_w"] / LVT_FINGER))
 
-    # bias stacks: top diodes at the cascodes' current density, bottom diodes set at the hot corner
-    hot = ctx.tables[HOT_CORNER]
-    hot_unit_n = ctx.hot_run.branch_ua * 1e-6
-    hot_unit_p = hot_unit_n / reference.PAIR_UNITS
-    vbn_top_w = _grid(FINGER * ncas_fingers * unit_p / top)
-    vbp_bottom_w = _lvt_width(LVT_FINGER * pcas_fingers * unit_n / top)
-    vbn_bottom_l = 4.0
-    density = hot["nfet_01v8"].at(l=vbn_bottom_l, vds=FOLD_HOT, vsb=0, vgs=FOLD_HOT)["id_w"]
-    vbn_bottom_w = _grid(hot_unit_p / density)
-    vbp_top_w, vbp_top_l = VBP_TOP
+    # each sink takes tail_units PMOS units (half the tail and a top source); a fixed unit takes
+    # BIASS_FEED / BIASS_UNITS of them
+    per_unit = BIASS_FEED / BIASS_UNITS
+    fixed_units = round((tail_units - share_nominal_units()) / per_unit)
 
     return {
-        "tail_units": tail_units, "pair_fingers": pair_fingers,
+        "tail_units": tail_units, "pair_fingers": pair_fingers(ctx.limits, ctx.coefficients["pfet_01v8_lvt"]),
         "cascode_n_fingers": ncas_fingers, "cascode_p_fingers": pcas_fingers,
-        "fixed_units": tail_units // 4 + FIXED_EXTRA, "share_units": tail_units // 4,
-        "cmfb_pair_w": CMFB_PAIR[0], "cmfb_pair_l": CMFB_PAIR[1], "share_l": SHARE_L,
-        "vbn_top_w": vbn_top_w, "vbn_bottom_w": vbn_bottom_w, "vbn_bottom_l": vbn_bottom_l,
-        "vbp_top_w": vbp_top_w, "vbp_top_l": vbp_top_l, "vbp_bottom_w": vbp_bottom_w,
+        "fixed_units": fixed_units, "share_units": SHARE_UNITS, "cmfb_diode_units": CMFB_DIODE_UNITS,
+        "cmfb_pair_w": CMFB_PAIR[0], "cmfb_pair_l": CMFB_PAIR[1],
         "sense_segments": ctx.sense_segments, "divider_segments": _divider_segments(design),
         "bypass_side": round(math.sqrt(design.bypass_ff * 1e-15 / MIM_F_PER_UM2) / 0.005) * 0.005,
     }
@@ -473,7 +529,14 @@ def _sense_segments(ctx, budgets):
 def _runs(ctx, folder, tail_units, pair_fingers, jobs):
     pair = (PAIR_FINGER, PAIR_L, pair_fingers)
     return reference.run_all(ctx.corners, folder, tail_units, pair, ctx.design.supply_v, ctx.design.vcm_v,
-                             FOLD_HOT, jobs)
+                             FOLD_HOT, jobs, bias_branches(), BIAS_PROBES)
+
+
+def _budgets(ctx, folder, runs, sizes, jobs):
+    biases = {c["name"]: _bias(ctx, c["name"], runs[c["name"]], sizes) for c in ctx.corners}
+    sink_runs = sinks.run_all(ctx.corners, folder, lambda corner: sink_groups(sizes, runs[corner], biases[corner]),
+                              {corner: bias["fold"] for corner, bias in biases.items()}, jobs)
+    return {c["name"]: evaluate(ctx, c["name"], runs[c["name"]], sizes, sink_runs[c["name"]]) for c in ctx.corners}
 
 
 def _tail_units(budgets, tail_units):
@@ -485,25 +548,27 @@ def _tail_units(budgets, tail_units):
 def size(design, limits, lut_folder, run_folder, jobs):
     corners = limits.corners
     ctx = Context(design, limits, _tables(corners, lut_folder), corners)
+    ctx.coefficients = mismatch.coefficients()
     ctx.sense_segments = 450
-    tail_units, pair_fingers = 44, 10
+    tail_units = 44
+    pair_count = pair_fingers(limits, ctx.coefficients["pfet_01v8_lvt"])
     history = []
     for attempt in range(PASSES):
-        runs = _runs(ctx, run_folder, tail_units, pair_fingers, jobs)
-        ctx.hot_run = runs[HOT_CORNER]
+        runs = _runs(ctx, run_folder, tail_units, pair_count, jobs)
         sizes = choose(ctx, runs[DESIGN_CORNER], tail_units)
-        budgets = {c["name"]: evaluate(ctx, c["name"], runs[c["name"]], sizes) for c in corners}
+        budgets = _budgets(ctx, run_folder, runs, sizes, jobs)
         ctx.sense_segments = _sense_segments(ctx, budgets)
         sizes["sense_segments"] = ctx.sense_segments
-        budgets = {c["name"]: evaluate(ctx, c["name"], runs[c["name"]], sizes) for c in corners}
+        budgets = _budgets(ctx, run_folder, runs, sizes, jobs)
         wanted = _tail_units(budgets, tail_units)
         history.append({"tail_units": tail_units, "pair_fingers": sizes["pair_fingers"], "wanted": wanted})
-        if wanted == tail_units and sizes["pair_fingers"] == pair_fingers:
+        if wanted == tail_units:
             break
-        tail_units, pair_fingers = wanted, sizes["pair_fingers"]
+        tail_units = wanted
     else:
         raise SizingError(f"the tail did not settle in {PASSES} passes: {history}")
     return {"design_corner": DESIGN_CORNER, "sizes": sizes, "budgets": budgets, "passes": history,
+            "offset": pair_offset(limits, ctx.coefficients["pfet_01v8_lvt"], sizes["pair_fingers"]),
             "area": area(sizes),
             "devices": [record(device) for device in devices(sizes)]}
 
@@ -536,7 +601,7 @@ def main(argv=None):
         limits = spec.load_limits(args.limits)
         design = spec.load_design(args.spec, limits)
         result = size(design, limits, args.lut, args.out / "run", args.jobs)
-    except (spec.SpecError, lut.LutError, ngspice.SimError, SizingError) as error:
+    except (spec.SpecError, lut.LutError, mismatch.MismatchError, ngspice.SimError, SizingError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
     args.out.mkdir(parents=True, exist_ok=True)

@@ -48,6 +48,13 @@ class Limits:
                 return float(row[side])
         raise SpecError(f"{self.path}: no {side} for {figure}")
 
+    def statistic(self, figure, side, statistic):
+        """The bound of a mismatch row judged by a statistic of its samples, such as sigma."""
+        for row in self.rows:
+            if row["figure"] == figure and side in row and row.get("statistic") == statistic:
+                return float(row[side])
+        raise SpecError(f"{self.path}: no {side} for the {statistic} of {figure}")
+
 
 def _limit_names(rows):
     names = set()

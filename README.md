@@ -13,6 +13,7 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 | `make netlist` | writes the SPICE views of `fc_ota` (`fc_ota`, `fc_ota_rsense`, `fc_ota_rdiv`) into `build/spice/` from the sizes in `build/size/fc_ota.json` |
 | `make noise` | runs the `noise` bench at tt_27 on the schematic through `signoff sim` and writes the ranked contributors to `doc/fc_ota_noise.rst` |
 | `make op-table` | runs the `op` bench at tt_27 on the schematic through `signoff sim` and writes `doc/fc_ota_op_table.rst`, every transistor beside the sizing's prediction |
+| `make offset` | shifts the gate of each schematic device by 1 mV in turn in plain ngspice at tt_27 and writes `doc/fc_ota_offset.rst`, every device's share of the input offset and of the output common-mode error |
 | `make signoff` | builds the views, sizes and writes the OTA netlist, then runs `signoff run` on `signoff/primitives.toml` and `signoff/fc_ota.toml` |
 | `make test` | `make size`, the committed sizing report compared with the one just built, `make netlist`, pytest, `make check`, `signoff run` whole on `signoff/primitives.toml` and on `signoff/fc_ota.toml`, and `signoff/pending` printed last; fails when any of them fails |
 | `make update-views` | copies the built SPICE and LEF views, the OTA's included, into `views/`, where they are committed |
@@ -27,7 +28,7 @@ The Python packages are gdstk, NumPy, pydantic, PyYAML, klayout and pytest, all 
 | Device | Use |
 |---|---|
 | `nfet_01v8`, `pfet_01v8` | every MOS device but the OTA's input pair |
-| `pfet_01v8_lvt` | the OTA's input pair, its PMOS cascodes and their bias diodes |
+| `pfet_01v8_lvt` | the OTA's input pair, its PMOS cascodes and their bias diode |
 | `res_xhigh_po` (0.35, 0.69, 1.41, 2.85 and 5.73 um) | the OTA's common-mode sense resistors and VCM divider |
 | `cap_mim_m3_1` | the sense resistors' bypass capacitors |
 | `pnp_05v5` (emitter 0.68 or 3.4 um square) | the 1:8 array for the next release's PTAT bias |
@@ -154,25 +155,33 @@ Each point stores ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, Vth and Vdsat, and the 
 
 The tail mirrors a resistor-free self-biased reference of the self-cascode kind. A PMOS self-cascode (REF1 in triode, REF2 diode-connected) takes the source-gate difference of a 1:8 PMOS pair (REF4, REF3) across its triode device, and an NMOS 1:1 mirror closes the loop, so each branch carries about 0.14 to 0.17 uA. Its current is a loop solution, so it is never read from the tables: at each corner the sized reference, with the tail and a replica of the pair on it, is run in ngspice from a 10 us supply ramp and read 50 us later, and then solved as an operating point. The start-up's sense device (STARTUP2) is gated from REFA with its source on BIASN, so it conducts only while REFA sits high and BIASN low, which is the off state. Its pull-up (STARTUP1) is a small copy from BIASP that holds the injector (STARTUP3) off once the loop runs.
 
-The procedure sizes the pair at gm/ID 20, the NMOS cascodes at gm/ID 20 and the lvt PMOS cascodes at gm/ID 15, all at tt and 27 C. The tail count is the smallest that puts the tail over the slew and bandwidth floors at every corner, and the sense chains are the fewest segments that hold the gain margin at every corner. Three choices come from schematic runs of the whole OTA instead, because the tables cannot make them. The figures below are from `signoff sim signoff/fc_ota.toml ... --schematic` at the 15 corners and from scratch runs of the same decks (not committed) while the sizes were chosen. The VBP headroom diode is a 0.6/2 um lvt device: the tables hold 6 um lvt fingers only, and a 0.6 um one sits about 70 mV lower in VSG at fs and 125 C, where L = 1 um left the top sources 0.11 V and the gain at 58 dB. The CMFB pair is 4/4 um in weak inversion, so that its NMOS tail keeps its VDS (at 0.42/4 um the tail sat at 0.15 to 0.27 V and the common-mode error reached 17 mV). Each sink has one unit more in its fixed part than in its CMFB share, which centres the common-mode error within 4 mV. The reference's NMOS unit is 4/8 um and the CMFB diode has four units, because at 2/4 um and two units the mismatch of those devices spread the common-mode error to 21 mV over the 30 samples. The report gives the budget of the plan at each corner (Co with the input gate and the resistor end, slew, UGB, supply, the tail window, gain from each corner's Rout, a phase-margin estimate, noise at 100 kHz), the common-mode loop's pole, unity-gain frequency, margin and error, the tripled-tail fault's supply current, the operating point of every transistor at tt and 27 C and an area estimate. These are predictions, not sign-off figures.
+The procedure sizes the NMOS cascodes at gm/ID 20 and the lvt PMOS cascodes at gm/ID 15 at tt and 27 C. The input pair's area comes from the offset row: the pair may take 85 % of its variance, and the kit's threshold mismatch coefficient for `pfet_01v8_lvt` (10.89 mV um, read from the kit's `models_global.spice`) then asks for 69.8 um2 a side, 12 fingers of 6 by 1 um. The tail count is the smallest that puts the tail over the slew and bandwidth floors at every corner, and the sense chains are the fewest segments that hold the gain margin at every corner.
 
-The run of `make size` on the commit that added the OTA netlist gave these worst figures over the 15 corners.
+The sinks run in strong inversion, and their fixed part and the cascode gates have bias branches of their own. The fixed part of each sink is 16 units of 0.5/16 um `nfet_01v8`, mirrored from BIASS, a diode of two such units fed by four PMOS units from BIASP, so the fixed part follows the tail and the top sources through one mirror each. The CMFB share is 8 units of 0.5/8 um against a 5-unit diode. VBN is one diode of two 0.45/20 um devices in series, fed by two PMOS units, and VBP one diode of two 0.6/8 um lvt devices, fed by half an NMOS unit. A diode in strong inversion has a gate voltage of a threshold and an overdrive, and the cascode in weak inversion takes its own threshold back off, so the folding node and the top node sit an overdrive from the rails at every corner (0.20 to 0.35 V and 1.54 to 1.63 V in the sizing report), where the old threshold-set diodes let them move by 0.2 to 0.5 V. These devices are longer than the tables' 8 um, so the reference's ramp run holds the bias branches and gives BIASS, VBN and VBP, and a second run per corner gives the current, gm, gds and 100 kHz noise of one side's fixed part and share at the predicted folding node.
+
+Some choices come from schematic runs instead, because the tables cannot make them. They are scratch runs of the same decks at the 15 corners (not committed), and the attempts are listed under Noise, offset and swing below. In the kit's models a stack of four 1/8 um devices in series is quieter than one 0.5/16 um device of the same W/L (16.6 against 24.3 nV/rtHz at the input for one side, 2.67 uA, tt_27), but a diode of stacked devices stalled the power-up transient: a four-device VBN diode at fs_27 and fs_125 (not 2 us of it in 90 s, where two devices ran 10 us in 7 s), and the stacked BIASS diode at ss_125 and sf_27. The BIASS diode must be the sinks' own unit, so the sinks are single devices, and VBN keeps two in series, which ran at every corner. A share of 0.5/8 um in series pairs cut the noise by another 5 nV/rtHz but left the common-mode loop 44.4 degrees. The share's nominal current is 12.8 of the 44 PMOS units each sink needs, and the fixed part takes the rest in whole units, which leaves the common-mode error at 0.2 to 3.1 mV. The CMFB pair is 4/4 um in weak inversion, so that its NMOS tail keeps its VDS. The slew load is the output's own without the input gate, whose body is the tail node that follows it, plus 0.18 pF: the 13-finger 0.5 um pair and the 12-finger 1 um pair slewed alike, 1.33 pF at ss_m40, where the old model (one more input gate) was 7 % off for the larger pair.
+
+The report gives the budget of the plan at each corner (Co with the input gate and the resistor end, slew, UGB, supply, the tail window, gain from each corner's Rout, a phase-margin estimate, noise at 100 kHz), the folding and top nodes with the output range they leave and the sinks' figures, the common-mode loop's pole, unity-gain frequency, margin and error, the tripled-tail fault's supply current, the operating point of every transistor the tables hold at tt and 27 C and an area estimate. These are predictions, not sign-off figures.
+
+The run of `make size` on the commit that moved the sinks into strong inversion gave these worst figures over the 15 corners.
 
 | Figure | Limit | Predicted worst |
 |---|---|---|
-| tail | inside its window | 2.94 uA at ss_m40 (floor 2.88), 3.78 uA at ff_27 (ceiling 3.88) |
-| supply current | 10 uA | 9.26 uA at ff_27 |
-| gain | 60 dB | 63.0 dB at fs_125 |
-| UGB | 3 MHz | 3.43 MHz at fs_125 |
-| slew rate | 2 V/us | 2.25 V/us at ss_m40 |
-| tripled-tail supply | must exceed 10 uA | 9.54 to 12.81 uA |
-| noise at 100 kHz (stretch) | 50 nV/rtHz | 111 nV/rtHz at fs_125 (the sinks, sized for gain) |
+| tail | inside its window | 2.94 uA at ss_m40 (floor 2.93); 3.78 uA at ff_27, 0.03 uA over its ceiling of 3.75, so the supply keeps 0.44 of its 0.5 uA design margin there |
+| supply current | 10 uA | 9.56 uA at ff_27 |
+| gain | 60 dB | 63.0 dB at sf_125 |
+| UGB | 3 MHz | 3.30 MHz at ss_125 |
+| slew rate | 2 V/us | 2.21 V/us at ss_m40 |
+| tripled-tail supply | must exceed 10 uA | 9.11 to 11.99 uA |
+| noise at 100 kHz (stretch) | 50 nV/rtHz | 67.0 nV/rtHz at ss_125 |
+| swing (stretch) | 2 Vpp | 1.35 Vpp at fs_125 |
+| pair's offset sigma (stretch) | 1.84 mV of the row's 2 mV | 1.82 mV |
 
-The phase-margin estimate (76 to 79 degrees) counts the folding node only, with an estimated junction and wiring load. The common-mode loop's predictions are poor: the report gives 45 to 47 degrees of margin and errors of -3 to -36 mV, where the schematic runs below give 55.8 to 60.4 degrees and 3.1 to 4.0 mV. The prediction misses how the share and the fixed part of each sink balance, so those rows are sized from the simulation and not from the report.
+The phase-margin estimate counts the folding node only, with an estimated junction and wiring load. The swing estimate stops each output where its cascode keeps its table vdsat and four thermal voltages. The common-mode loop's predictions are still poor (errors of -15.8 to -1.1 mV where the schematic runs below read 0.2 to 3.1 mV), because the prediction misses how the share and the fixed part of each sink balance.
 
 ## fc_ota
 
-`make netlist` (`cuplay.blocks.fc_ota.netlist`) writes the OTA from the sizes in `build/size/fc_ota.json`. Only kit devices are used, each unit is its own instance, and a sense resistor or divider half is a chain cell of its own (`fc_ota_rsense`, 326 segments of 0.35 by 45.5 um, and `fc_ota_rdiv`, 134 segments), which keeps each view under 50 KB. The committed copies in `views/spice/` are compared with the built ones by both sign-off runs.
+`make netlist` (`cuplay.blocks.fc_ota.netlist`) writes the OTA from the sizes in `build/size/fc_ota.json`. Only kit devices are used, each unit is its own instance, and a sense resistor or divider half is a chain cell of its own (`fc_ota_rsense`, 218 segments of 0.35 by 45.5 um, and `fc_ota_rdiv`, 134 segments), which keeps each view under 50 KB. The committed copies in `views/spice/` are compared with the built ones by both sign-off runs.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -183,7 +192,7 @@ The phase-margin estimate (76 to 79 degrees) counts the folding node only, with 
 | CMFB_OUT, CMFB_IN | output, input | the CMFB amplifier's output and the sinks' share input; tie them together |
 | VDD_START | supply | the bias start-up branch's own supply; tie it to VDD |
 
-The tail and the top sources mirror the resistor-free reference (see Sizing procedure). Each sink is a fixed part from the reference's NMOS unit and a share set by the CMFB. The CMFB senses the outputs through the two chains, each bypassed by a 100 fF MiM capacitor, compares the sense node with VCM in a 4/4 um NMOS pair and drives the share devices through a 1:4 mirror into a four-unit diode. Cascode gates come from two diode stacks fed by the reference, with lvt devices on the PMOS side.
+The tail and the top sources mirror the resistor-free reference (see Sizing procedure). Each sink is a fixed part in strong inversion, mirrored from BIASS, and a share set by the CMFB. The CMFB senses the outputs through the two chains, each bypassed by a 100 fF MiM capacitor, compares the sense node with VCM in a 4/4 um NMOS pair and drives the share devices through a 1:4 mirror into a five-unit diode. Each cascode gate comes from one strong-inversion diode fed by the reference, an lvt one on the PMOS side.
 
 Sign-off judges each row of the specification on this schematic until the layout exists (`layout = ""` in `signoff/fc_ota.toml`, so each row is the item `ROW/schematic`). The benches are plain ngspice decks in `benches/`, with 1 pF on each output.
 
@@ -207,31 +216,65 @@ In unity-gain feedback the differential output per volt of an input common-mode 
 
 `make noise` (`cuplay.blocks.fc_ota.noise_report`) groups the noise contributions by schematic device, refers them to the input, ranks them beside the sizing's predicted parts and fails unless the squared contributors add up to the total within 1 %. `make op-table` (`cuplay.blocks.fc_ota.op_table`) reads `mos_op.txt`, which the `op` bench writes at level 0 with ngspice's `show` (naming no device and printing no figure, so the deck still runs on an extracted netlist), sums Id, gm and gds over each device's units and fails on a device or unit missing from it, a stray instance, or units that differ by more than 1 mV in Vds or Veff. One row is compared with a direct ngspice operating point in its test. At tt_27 the predictions are furthest off where the tables do not hold the drawn width: the 0.6 um lvt VBP stack sits 93 mV high, and the 5 um PMOS mirror units have Veff about 30 mV lower and up to 55 % less gds than the 2 um table devices predict.
 
-`signoff run signoff/fc_ota.toml -v` on the commit that added the netlist gave these figures over the 15 corners (the mismatch row at tt_27 over 30 samples).
+`signoff run signoff/fc_ota.toml -v` on the commit that moved the sinks into strong inversion gave these figures over the 15 corners (the mismatch rows at tt_27 over 30 samples). The worst figure before it is from the same command on the commit before.
 
-| Row | Limit | Worst | Range |
-|---|---|---|---|
-| `idd` | at most 10 uA | 9.32 uA at ff_27 | 7.27 to 9.32 |
-| `gain` | at least 60 dB | 63.1 dB at fs_125 | 63.1 to 67.0 |
-| `ugb` | at least 3 MHz | 3.60 MHz at ss_125 | 3.60 to 4.74 |
-| `pm` | at least 60 degrees | 77.9 degrees at sf_125 | 77.9 to 79.4 |
-| `slew` | at least 2 V/us | 2.21 V/us at ss_m40 | 2.21 to 2.89 |
-| `cmfb_pm` | at least 45 degrees | 55.8 degrees at ff_m40 | 55.8 to 60.4 |
-| `vocm_error` | at most 20 mV | 4.0 mV at sf_27 | 3.1 to 4.0 |
-| `vocm_error_mc` | at most 20 mV | 13.7 mV, sample 25 | 0.9 to 13.7 |
-| `powerup` | 0.9 to 1.1 | 1.047 at sf_m40 | 1.012 to 1.047 |
-| `startup_off` | at most 50 nA | 0.11 nA at ff_125 | 0.003 to 0.11 |
-| `pm_gap` | at most 10 degrees | 0 at every corner | no overshoot of 1 % at any corner, loop margin 77.9 to 79.4 |
-| `noise` (stretch) | at most 50 nV/rtHz | 96.8 nV/rtHz at fs_125, missed | 71.2 to 96.8 (79.3 at tt_27) |
-| `offset_sigma` (stretch) | at most 2 mV | 2.51 mV, sigma of 30 samples, missed | |
-| `swing` (stretch) | at least 2 Vpp | 0.68 Vpp at fs_m40, missed | 0.68 to 1.21 |
-| `cmrr` (stretch) | at least 70 dB | 73.6 dB, sample 28 | 73.6 to 99.4 over 30 samples |
-| `psrr` (stretch) | at least 60 dB | 76.4 dB, sample 25 | 76.4 to 104.2 over 30 samples |
-| `icmr_low` (stretch) | at most 0.8 V | 0.66 V at fs_125 | 0.21 to 0.66 |
-| `icmr_high` (stretch) | at least 1.0 V | 1.26 V at sf_m40 | 1.26 to 1.75 |
+| Row | Limit | Worst | Range | Worst before |
+|---|---|---|---|---|
+| `idd` | at most 10 uA | 9.66 uA at ff_27 | 7.52 to 9.66 | 9.32 uA |
+| `gain` | at least 60 dB | 62.9 dB at sf_m40 | 62.9 to 64.5 | 63.1 dB |
+| `ugb` | at least 3 MHz | 3.25 MHz at ss_125 | 3.25 to 3.96 | 3.60 MHz |
+| `pm` | at least 60 degrees | 77.3 degrees at sf_m40 | 77.3 to 78.3 | 77.9 degrees |
+| `slew` | at least 2 V/us | 2.19 V/us at ss_m40 | 2.19 to 2.83 | 2.21 V/us |
+| `cmfb_pm` | at least 45 degrees | 60.6 degrees at ff_m40 | 60.6 to 65.0 | 55.8 degrees |
+| `vocm_error` | at most 20 mV | 2.4 mV at sf_125 | 0.07 to 2.4 | 4.0 mV |
+| `vocm_error_mc` | at most 20 mV | 14.6 mV, sample 20 | 1.2 to 14.6 | 13.7 mV |
+| `powerup` | 0.9 to 1.1 | 0.997 at ss_m40 | 0.997 to 1.002 | 1.047 |
+| `startup_off` | at most 50 nA | 0.11 nA at ff_125 | 0.003 to 0.11 | 0.11 nA |
+| `pm_gap` | at most 10 degrees | 0 at every corner | no overshoot of 1 % at any corner | 0 |
+| `noise` (stretch) | at most 50 nV/rtHz | 76.0 nV/rtHz at fs_125, missed | 56.3 to 76.0 (60.4 at tt_27) | 96.8 nV/rtHz |
+| `offset_sigma` (stretch) | at most 2 mV | 1.99 mV, sigma of 30 samples | | 2.51 mV |
+| `swing` (stretch) | at least 2 Vpp | 1.53 Vpp at fs_125, missed | 1.53 to 2.22 | 0.68 Vpp |
+| `cmrr` (stretch) | at least 70 dB | 89.7 dB, sample 2 | 89.7 to 131 | 73.6 dB |
+| `psrr` (stretch) | at least 60 dB | 81.7 dB, sample 2 | 81.7 to 113.7 | 76.4 dB |
+| `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.66 V |
+| `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.26 V |
 
-The rows from `pm_gap` down come from `signoff run signoff/fc_ota.toml -v` on the commit that added their benches. Three stretch rows miss. The noise is set by the sinks and their CMFB shares, 83 % of the power at tt_27 (fc_ota noise), as the sizing predicted (design review, finding 13). The causes of the swing and offset misses have not been traced yet.
+Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). The run took 10 minutes on 8 cores, as before.
 
-The reference has a second solution with no current, which the start-up branch removes. Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us is therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias.
+### Noise, offset and swing
 
-The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in the generator, and sign-off's faults check must see `idd` fail. In the same run the patched schematic drew 10.9 uA (ss_m40) to 14.0 uA (ff_27), so the row fails by value at every corner. The sizing report predicts 9.5 to 12.8 uA for the same patch, low at every corner.
+The three stretch rows were traced to their causes before anything was changed.
+
+Swing. `swing` reads 3 dB of gain loss where one output's NMOS cascode and the other's PMOS cascode run out of headroom together. Before, the folding node and the top node were set by diodes in weak inversion, so they followed a threshold over the corners: the folding node sat at 0.59 V at fs_m40 and the PMOS cascodes had 0.16 V at sf_m40 with the outputs at 0.9 V. An operating point at each end of the `swing` bench (scratch runs, not committed) found the device whose gds rose most over its value at zero output.
+
+| Corners | Swing before (Vpp) | Device that set the ends before | Swing after (Vpp) | Device after |
+|---|---|---|---|---|
+| ss and sf at -40, 27 and 125 C, tt_m40, tt_27 | 0.68 to 1.19 | M7/M8 (PMOS cascode), gds 4 to 20 times its value at zero output | 1.53 to 2.22 | M5/M6 at 125 and 27 C, M7/M8 with them at -40 C |
+| fs at -40, 27 and 125 C, ff_27, ff_125, tt_125 | 0.68 to 1.21 | M5/M6 (NMOS cascode), gds about 3 times, with the folding node as high as 0.59 V (fs_m40) | 1.53 to 2.15 | M5/M6, gds 4 to 5 times, M7/M8 3 to 4 times |
+| ff_m40 | 0.88 | both, gds 3 times | 2.20 | M7/M8 |
+
+After, both cascodes reach the ends together at about 0.14 to 0.19 V (NMOS) and 0.18 to 0.29 V (PMOS), because each cascode gate comes from a strong-inversion diode of its own kind. The 125 C corners stay near 1.5 Vpp: a weak-inversion cascode needs several thermal voltages more at 125 C, and the sinks' overdrive rises with temperature. Wider cascodes (M7 of two fingers, M5 of ten) left fs_125 at 1.54 Vpp.
+
+Offset. `make offset` gives each device's share of the input offset. Before, the pair was 77 % of the variance (1.74 mV a side), the CMFB shares 20 % (0.89 mV a side) and everything else 3 %, for 2.80 mV predicted against the 30 samples' 2.51 mV. A scratch run of 200 samples of the same bench read 2.60 mV, within the 30 samples' spread. The pair is `pfet_01v8_lvt`, whose mismatch coefficient (10.89 mV um) is almost twice that of `pfet_01v8`, so the pair now has 72 um2 a side (12 fingers of 6/1 um, 39 um2 before), sized by the procedure from the offset row. With the shares in strong inversion the offset is 1.96 mV predicted and 1.99 mV over the 30 samples, 86 % of it the pair. The common-mode error's largest parts are the CMFB load MC3 (42 %) and the BIASS feed and diode (MS1, MS0, 28 %).
+
+Noise. At tt_27 the noise was 79.3 nV/rtHz, 83 % of its power from the sinks and shares in weak inversion (M3C and M4C 41.2 nV/rtHz each, M3 and M4 30.2). After, it is 60.4 nV/rtHz: M3 and M4 27.1 each (20.2 % each), M3C and M4C 22.3 (13.6 %), M1 and M2 17.2 (8.1 %), M9 and M10 17.2 (8.1 %). In the kit's models the flicker noise of an NMOS device at a given current falls with its length, and its thermal noise with gm/ID. The sinks carry twice the pair's current, so even at gm/ID near 8 their thermal noise alone is about as large as the pair's, and the pair (17.2) and the top sources (17.2) already give 34 nV/rtHz at tt_27. The worst corners are at 125 C, where every part rises.
+
+The attempts were scratch runs of the benches at the 15 corners (not committed), with the kit's library in plain ngspice as sign-off assembles it. Attempts 1 and 3 ran `op` (and its 30 samples), `loop_dm`, `loop_cm`, `step_large`, `swing` and `noise`, the others a part of them, and "those run met" means the binding rows of those benches. A predicted offset is `make offset`'s method.
+
+| Attempt | Change | Noise (nV/rtHz), worst and tt_27 | Offset (mV) | Swing (Vpp), worst | Binding rows | Kept |
+|---|---|---|---|---|---|---|
+| before | sinks in weak inversion, threshold-set cascode bias | 96.8, 79.3 | 2.51 | 0.68 | met | |
+| 1 | fixed part 16 x 0.5/16 um on BIASS, share 6 x 2/1 um, strong-inversion VBN and VBP diodes | 82.7, 65.0 | 2.94 | 1.51 | common-mode error 36 mV in 30 samples, missed | bias diodes |
+| 2 | pair 12 x 6/1 um, share 6 x 0.5/8 um, CMFB loads 4/4 um | 69.3, 55.5 | 1.96 predicted | | met, CMFB margin down to 49.7 degrees | pair, share unit |
+| 3 | CMFB loads back to 2/2 um, BIASS from 4 PMOS units into 2, share 8 against a 5-unit diode | 70.0, 56.2 | 1.79 | 1.54 | those run met, common-mode error 13.0 mV in 30 samples | all |
+| 4 | fixed part of four 1/8 um devices in series | 66.5, 53.4 | 1.92 predicted | 1.55 | those run met | no, see 7 |
+| 5 | share of two 0.5/8 um devices in series | 59.8, 48.0 | 1.88 predicted | 1.54 | CMFB margin 44.4 degrees, missed | no |
+| 6 | wider cascodes (M7 two fingers, M5 ten) | 66.7, 53.6 | | 1.54 (14 corners) | those run met | no |
+| 7 | 4 with the sizing procedure's own sizes (sense chains of 201 to 218 segments) | | | | power-up transient stalled at fs_27, fs_125, ss_125 and sf_27 (stacked diodes) | no |
+| after | 3 with single 0.5/16 um sink units, VBN of two devices in series | 76.0, 60.4 | 1.99 | 1.53 | met | |
+
+The next attempt at noise would have to lower the sinks' thermal noise or raise gm1. A smaller gm/ID in the sinks costs the swing at 125 C, where it is already short, and a larger tail costs the supply row, which has 0.34 uA left. Tops below half the tail would raise gm1 at the same slew rate, but the common-mode loop would then fight the slewing edge, since the two outputs slew at different rates. Neither is likely to bring 76 nV/rtHz to 50 at 125 C, where the pair and the top sources alone give 43.7 (fs_125). The swing at 125 C would need cascodes that need less than a few thermal voltages, which a weak-inversion cascode cannot give.
+
+The reference has a second solution with no current, which the start-up branch removes. Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us was therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias. With the sinks in strong inversion and shorter sense chains the row reads 0.997 to 1.002, with the common mode at 0.898 to 0.904 V at the reading. These two checks were not repeated on the new design.
+
+The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in the generator, and sign-off's faults check must see `idd` fail. In the run above the patched schematic drew 9.73 uA to 12.59 uA (ff_27), so the row fails by value at 13 of the 15 corners. The sizing report predicts 9.11 to 11.99 uA for the same patch.
