@@ -239,7 +239,7 @@ In unity-gain feedback the differential output per volt of an input common-mode 
 | `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.66 V |
 | `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.26 V |
 
-Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). The run took 10 minutes on 8 cores, as before.
+Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). The run took 10 minutes on 8 cores, as before, and a clean `.ci/run` of the same commit under `taskset -c 0,1` took 33 minutes, 27 of them in the fc_ota spec check.
 
 ### Noise, offset and swing
 
