@@ -36,7 +36,7 @@ MIM_F_PER_UM2 = 2.0e-15
 RESISTOR_TC = (-2.47e-3, 2.7e-6)
 
 # procedure choices
-PAIR_L, PAIR_FINGER, PAIR_GM_ID = 1.0, 6.0, 20.0
+PAIR_L, PAIR_FINGER = 1.0, 6.0
 # share of the offset row's variance left to the input pair; its area follows from the kit's
 # mismatch coefficient
 PAIR_OFFSET_VARIANCE = 0.85
@@ -457,10 +457,15 @@ def evaluate(ctx, corner, run, sizes, sink_run):
 
 # sizes at the design corner
 
+def _pair_budget_mv(limits):
+    """The sigma of the pair's difference that the offset row leaves to it, in mV."""
+    return math.sqrt(PAIR_OFFSET_VARIANCE) * limits.statistic("op.vos_mv", "max", "sigma")
+
+
 def pair_fingers(limits, coefficient):
     """Fewest pair fingers whose threshold mismatch keeps the pair inside its share of the offset
     row: the difference of the two devices has sqrt(2) times the sigma of one."""
-    sigma = math.sqrt(PAIR_OFFSET_VARIANCE) * limits.statistic("op.vos_mv", "max", "sigma") * 1e-3 / math.sqrt(2)
+    sigma = _pair_budget_mv(limits) * 1e-3 / math.sqrt(2)
     area = (coefficient / sigma) ** 2
     return math.ceil(area / (PAIR_FINGER * PAIR_L) - 1e-9)
 
@@ -468,8 +473,8 @@ def pair_fingers(limits, coefficient):
 def pair_offset(limits, coefficient, fingers):
     """The pair's difference sigma in mV with its budget from the offset row."""
     sigma = math.sqrt(2) * mismatch.group_sigma(coefficient, "pfet_01v8_lvt", PAIR_FINGER, PAIR_L, fingers)
-    budget = math.sqrt(PAIR_OFFSET_VARIANCE) * limits.statistic("op.vos_mv", "max", "sigma")
-    return {"finger_w": PAIR_FINGER, "finger_l": PAIR_L, "pair_sigma_mv": sigma * 1e3, "budget_mv": budget}
+    return {"finger_w": PAIR_FINGER, "finger_l": PAIR_L, "pair_sigma_mv": sigma * 1e3,
+            "budget_mv": _pair_budget_mv(limits)}
 
 
 def share_nominal_units():
