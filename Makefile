@@ -5,7 +5,7 @@ VENV := .venv
 PY := PYTHONPATH=src $(VENV)/bin/python
 SWEEP := tests/cases/primitives_sweep.yaml
 
-.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table offset test clean
+.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table offset cm-step test clean
 
 all: views
 
@@ -68,6 +68,11 @@ op-table: netlist
 # each device's share of the input offset and output common-mode error, plain ngspice at tt_27
 offset: netlist
 	$(PY) -m cuplay.blocks.fc_ota.offset_report --out doc/fc_ota_offset.rst --runs build/offset --jobs $$(nproc)
+
+# common-mode step and the sense node's doublet at the 15 corners, plain ngspice, outside CI
+cm-step: netlist
+	$(PY) -m cuplay.blocks.fc_ota.cm_step --out doc/fc_ota_cm_step.rst --plot doc/fc_ota_cm_step.svg \
+		--runs build/cm_step --jobs $$(nproc)
 
 test: venv
 	$(MAKE) size

@@ -473,3 +473,17 @@ bench or row.
        93 mV above the sizing's prediction at ``tt_27``, because the tables
        do not hold a 0.6 um lvt device.
      - Covered
+   * - 25
+     - A 10 mV step of VCM moved the outputs' common mode to 2.31 times its
+       final change, and it took 53.7 us to settle within 0.1 % at
+       ``tt_27``, with the loop probe at 61 degrees. The sense node's
+       transfer from the outputs' common mode fell to 0.33 at 40 kHz
+       between 1 at DC and 0.73 at 1 MHz: the chains' own capacitance
+       against one bypass capacitor across each chain.
+     - minor
+     - Each sense chain in two sections, each bridged by its own MiM
+       capacitor (150 fF on the output side, 100 fF on the sense side).
+     - ``make cm-step`` at every corner: 27.9 us at ``tt_27`` and 28.3 us
+       at worst (``sf_m40``) to 0.1 %, peak 3.61 to 3.68. The tail left is
+       the chains' own R C; no row judges the step.
+     - Covered

@@ -55,8 +55,10 @@ def test_units_are_written_out(views, result):
     tail = result["sizes"]["tail_units"]
     assert len(re.findall(r"^XM0_\d+ TAIL BIASP VDD VDD ", views["fc_ota"], re.MULTILINE)) == tail
     segments = result["sizes"]["sense_segments"]
-    assert views["fc_ota_rsense"].count("res_xhigh_po_0p35") == segments
-    assert len(re.findall(r"^XRS\d \S+ SENSE VSS fc_ota_rsense$", views["fc_ota"], re.MULTILINE)) == 2
+    sections = len(result["sizes"]["bypass_sides"])
+    assert views["fc_ota_rsense"].count("res_xhigh_po_0p35") == segments // sections
+    assert len(re.findall(r"^XRS\d[A-Z]? \S+ \S+ VSS fc_ota_rsense$", views["fc_ota"], re.MULTILINE)) == 2 * sections
+    assert len(re.findall(r"^XRS\d[A-Z]? \S+ SENSE VSS fc_ota_rsense$", views["fc_ota"], re.MULTILINE)) == 2
 
 
 def test_chain_ends_on_its_pins(views):
@@ -100,7 +102,8 @@ def test_short_lvt_is_refused():
 
 
 def test_view_over_50_kb_is_refused(result):
-    sizes = dict(result["sizes"], sense_segments=1200)
+    # each section of the sense chain is one cell
+    sizes = dict(result["sizes"], sense_segments=1200 * len(result["sizes"]["bypass_sides"]))
     with pytest.raises(netlist.NetlistError, match="over 51200"):
         netlist.views(sizing.devices(sizes))
 

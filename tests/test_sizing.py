@@ -60,6 +60,12 @@ def test_wrong_type_is_named(tmp_path, limits):
     assert "load_pf" in refusal(write(tmp_path, text), limits)
 
 
+@pytest.mark.parametrize("value", ["[150, 0]", "[]", "100"])
+def test_bypass_needs_a_capacitor_in_each_section(tmp_path, limits, value):
+    text = DESIGN.read_text().replace("bypass_ff: [150, 100]", f"bypass_ff: {value}")
+    assert "bypass_ff" in refusal(write(tmp_path, text), limits)
+
+
 def test_unknown_key_is_named(tmp_path, limits):
     text = DESIGN.read_text() + "load_nf: 1\n"
     assert "load_nf" in refusal(write(tmp_path, text), limits)
@@ -105,10 +111,11 @@ def test_slew_and_ugb_by_hand(built):
     b = built["budgets"]["tt_27"]
     ops = b["ops"]
 
-    # Co = 1 pF load + 100 fF bypass + 50 fF wiring + 0.74 fF resistor end + input gate + cascode drains
-    load = 1e-12 + 100e-15 + 50e-15 + 0.74e-15 + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"]
+    # Co = 1 pF load + 150 and 100 fF of bypass in series (60 fF) + 50 fF wiring + 0.74 fF resistor end
+    # + input gate + cascode drains
+    load = 1e-12 + 60e-15 + 50e-15 + 0.74e-15 + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"]
     assert b["load_pf"] == pytest.approx(load * 1e12, rel=1e-9)
-    assert 1.25 < b["load_pf"] < 1.35
+    assert 1.21 < b["load_pf"] < 1.31
 
     # SR = Itail / (Co without the bootstrapped input gate + 0.18 pF), differential
     slew = b["tail_ua"] * 1e-6 / (load - ops["M1"]["cgg"] + 0.18e-12)
@@ -178,7 +185,12 @@ def test_sense_segments_follow_the_worst_corner(limits, order):
     budgets = dict(corners[::-1] if order else corners)
     worst = 1 / (40e-6 / need - 1 / 60e6)
     assert 85e6 < worst < 87e6
-    assert sizing._sense_segments(ctx, budgets) == math.ceil(worst / sizing.SEGMENT_OHM)
+    # rounded up to whole sections: two in the committed YAML, then three
+    assert len(ctx.design.bypass_ff) == 2
+    assert sizing._sense_segments(ctx, budgets) == math.ceil(worst / sizing.SEGMENT_OHM / 2) * 2
+    ctx.design = ctx.design.model_copy(update={"bypass_ff": [100.0, 100.0, 100.0]})
+    assert sizing._sense_segments(ctx, budgets) == math.ceil(worst / sizing.SEGMENT_OHM / 3) * 3
+    assert sizing._sense_segments(ctx, budgets) % 3 == 0
 
 
 def test_sense_segments_cap_when_rout_alone_is_short(limits):
@@ -270,6 +282,43 @@ def test_series_stack_chains_its_nodes():
                      "XMS_2 MS_s1 G S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8"]
     chain = Chain("RS1", "OUTP", "SENSE", "VSS", 3).spice()
     assert [line.split()[1:3] for line in chain] == [["OUTP", "RS1_1"], ["RS1_1", "RS1_2"], ["RS1_2", "SENSE"]]
+
+
+def sense_sizes(sides, segments=6):
+    return {"bypass_sides": sides, "sense_segments": segments}
+
+
+def test_sense_network_in_sections():
+    found = sizing.sense_network(sense_sizes([8.66, 7.07]))
+    nets = [(device.name, device.plus if isinstance(device, Chain) else device.top,
+             device.minus if isinstance(device, Chain) else device.bottom) for device in found]
+    assert nets == [("RS1A", "OUTP", "SP1"), ("CS1A", "OUTP", "SP1"), ("RS1B", "SP1", "SENSE"), ("CS1B", "SP1", "SENSE"),
+                    ("RS2A", "OUTN", "SN1"), ("CS2A", "OUTN", "SN1"), ("RS2B", "SN1", "SENSE"), ("CS2B", "SN1", "SENSE")]
+    assert [device.segments for device in found if isinstance(device, Chain)] == [3, 3, 3, 3]
+    assert [device.w for device in found if not isinstance(device, Chain)] == [8.66, 7.07, 8.66, 7.07]
+
+
+def test_sense_network_of_one_section_keeps_its_names():
+    names = [device.name for device in sizing.sense_network(sense_sizes([7.07]))]
+    assert names == ["RS1", "CS1", "RS2", "CS2"]
+
+
+def test_sense_segments_must_split_into_sections():
+    with pytest.raises(sizing.SizingError, match="do not split into 2 sections"):
+        sizing.sense_network(sense_sizes([8.66, 7.07], segments=7))
+
+
+def test_ladder_gain_by_hand():
+    # one section: C / (C + load)
+    assert sizing.ladder_gain([100e-15], 1e-15, 40e-15) == pytest.approx(100 / 140, rel=1e-12)
+    # two sections, 150 then 100 fF, 2 fF at the tap, 40 fF at the end: the end sees 100 in series
+    # with 40 (28.571 fF) at the tap, so the tap carries 30.571 fF against 150 fF
+    by_hand = 150 / (150 + 2 + 100 * 40 / 140) * 100 / (100 + 40)
+    assert sizing.ladder_gain([150e-15, 100e-15], 2e-15, 40e-15) == pytest.approx(by_hand, rel=1e-12)
+    # the other order, by hand: 100 fF at the driven end gives less
+    other = 100 / (100 + 2 + 150 * 40 / 190) * 150 / (150 + 40)
+    assert sizing.ladder_gain([100e-15, 150e-15], 2e-15, 40e-15) == pytest.approx(other, rel=1e-12)
+    assert other < by_hand
 
 
 def test_every_device_is_a_kit_device(built):

@@ -26,23 +26,32 @@ def gap(pm_deg, overshoot_pct):
     return abs(pm_deg - implied_margin(overshoot_pct))
 
 
+def figures(text, names, where):
+    """Each named figure, printed exactly once in the text as a finite number."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise ValueError(f"{where}: expected one {name} line, found {len(values)}")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise ValueError(f"{where}: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise ValueError(f"{where}: {name} = {values[0]} is not finite")
+    return found
+
+
 def read(log_path):
     """The bench's figures from its log, each printed exactly once."""
     try:
         text = Path(log_path).read_text()
     except OSError as error:
         raise ValueError(f"cannot read {log_path}: {error.strerror}") from error
-    found = {}
-    for name in FIGURES:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise ValueError(f"{log_path}: expected one {name} line, found {len(values)}")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise ValueError(f"{log_path}: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(found[name]) or (name != "pm_deg" and found[name] < 0):
-            raise ValueError(f"{log_path}: {name} = {values[0]} is out of range")
+    found = figures(text, FIGURES, log_path)
+    for name, value in found.items():
+        if name != "pm_deg" and value < 0:
+            raise ValueError(f"{log_path}: {name} = {value:g} is out of range")
     return found
 
 

@@ -313,9 +313,9 @@ def render(result, predicted, command=None, folder=None):
         "rest are the separate generators of those devices (channel thermal and flicker noise, gate",
         "current and the series resistances of each MOS device, thermal and flicker noise of each",
         "resistor), which the totals already hold, so they are left out. The units of a device",
-        "(XM1_1 to XM1_13 for M1) are added as powers, and so are the two head resistors of every",
-        "segment of each resistor chain (RS1, RS2, RV1, RV2). Capacitors and controlled sources have",
-        "no noise."]
+        "(XM1_1, XM1_2 and so on for M1) are added as powers, and so are the two head resistors of",
+        "every segment of each resistor chain (each section of the sense chains, RV1 and RV2).",
+        "Capacitors and controlled sources have no noise."]
     if outside:
         lines += [f"Contributions from outside the OTA instance are kept under their own names: "
                   f"{', '.join(outside)}."]
@@ -327,8 +327,11 @@ def render(result, predicted, command=None, folder=None):
         "body between two head resistors, and ngspice gives the body no noise, so a chain shows only",
         "the thermal noise of its heads."]
     if "RS" in parts:
-        chain = next((entry for entry in devices if entry["name"] == "RS1"), None)
-        simulated = f" against {_nv(chain['power'])} nV/rtHz simulated for RS1" if chain else ""
+        # a chain in sections is RS1A, RS1B and so on
+        chain = [entry for entry in devices if re.fullmatch(r"RS1[A-Z]?", entry["name"])]
+        added = " (its sections added)" if len(chain) > 1 else ""
+        simulated = (f" against {_nv(sum(entry['power'] for entry in chain))} nV/rtHz simulated for RS1{added}"
+                     if chain else "")
         lines += [f"The sizing step predicts {_nv(parts['RS'])} nV/rtHz for one whole sense chain "
                   f"({_share(parts['RS'] / result['total'])} of the total power){simulated}."]
     lines += [""]

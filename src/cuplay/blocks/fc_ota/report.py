@@ -142,8 +142,8 @@ def render(result, design, limits):
     out += ["Budget at every corner", "======================", "",
             "Tail from the ramp run; floors from the slew and bandwidth rows with their margins, ceiling",
             "from the supply row with its margin and the overhead scaled with the tail. Co counts the load,",
-            "bypass, wiring, the sense resistor's end, the fed-back input gate and the cascode drains;",
-            "the slew load adds one more input gate.", ""]
+            "the bypass ladder in series, wiring, the sense resistor's end, the fed-back input gate and the",
+            "cascode drains; the slew load leaves the input gate out and adds 0.18 pF.", ""]
     budget_rows = []
     for corner, b in budgets.items():
         budget_rows.append([f"``{corner}``", _f(b["tail_ua"]), _f(b["tail_op_ua"]),
@@ -175,7 +175,7 @@ def render(result, design, limits):
 
     out += ["Common-mode loop and reference", "==============================", "",
             "p2 is the pole at CMFB_OUT, the diode's gm over its gate load with both share devices.",
-            "The unity-gain frequency counts the bypass and sense-node capacitive divider. The",
+            "The unity-gain frequency counts the high-frequency gain of the bypass ladder onto SENSE. The",
             "common-mode error is the share current the sinks miss, over the loop's transconductance.", ""]
     cm_rows = []
     for corner, b in budgets.items():
@@ -201,10 +201,12 @@ def render(result, design, limits):
     out += _table(["Name", "Model", "W (um)", "L (um)", "Units", "D G S B"], device_rows)
     sense = sizes["sense_segments"]
     divider = sizes["divider_segments"]
-    out += [f"The sense resistors RS1 and RS2 are chains of {sense} ``res_xhigh_po`` segments of",
-            f"{SEGMENT_WIDTH} by {SEGMENT_LENGTH} um each (OUTP and OUTN to SENSE). The VCM divider RV1 and RV2",
-            f"has {divider} segments a side. The bypass capacitors CS1 and CS2 are one ``cap_mim_m3_1`` of",
-            f"{_f(sizes['bypass_side'])} by {_f(sizes['bypass_side'])} um across each sense resistor.", ""]
+    sides = sizes["bypass_sides"]
+    caps = ", ".join(f"{_f(side)} by {_f(side)} um" for side in sides)
+    out += [f"Each sense resistor (OUTP and OUTN to SENSE) is a chain of {sense} ``res_xhigh_po`` segments of",
+            f"{SEGMENT_WIDTH} by {SEGMENT_LENGTH} um in {len(sides)} equal sections, with one ``cap_mim_m3_1``",
+            f"across each section: {caps} from the output to SENSE. The VCM divider RV1 and RV2",
+            f"has {divider} segments a side.", ""]
 
     out += ["Operating points at tt and 27 C", "===============================", "",
             "From the tables at the bias of the reference run. The second device of each pair (M2, M4C,",

@@ -213,15 +213,43 @@ def devices(sizes):
     ]
     found += bias_branches()
     found += reference.core()
-    found += [
-        Chain("RS1", "OUTP", "SENSE", "VSS", sizes["sense_segments"], "fc_ota_rsense"),
-        Chain("RS2", "OUTN", "SENSE", "VSS", sizes["sense_segments"], "fc_ota_rsense"),
-        Chain("RV1", "VDD", "VCM", "VSS", sizes["divider_segments"], "fc_ota_rdiv"),
-        Chain("RV2", "VCM", "VSS", "VSS", sizes["divider_segments"], "fc_ota_rdiv"),
-        Mim("CS1", "OUTP", "SENSE", sizes["bypass_side"], sizes["bypass_side"]),
-        Mim("CS2", "OUTN", "SENSE", sizes["bypass_side"], sizes["bypass_side"]),
-    ]
+    # chains, then capacitors: ngspice's dc solves are sensitive to the instance order, and of
+    # the orders tried this one solved the swing bench's operating points fastest
+    sense = sense_network(sizes)
+    found += [device for device in sense if isinstance(device, Chain)]
+    found += [Chain("RV1", "VDD", "VCM", "VSS", sizes["divider_segments"], "fc_ota_rdiv"),
+              Chain("RV2", "VCM", "VSS", "VSS", sizes["divider_segments"], "fc_ota_rdiv")]
+    return found + [device for device in sense if not isinstance(device, Chain)]
+
+
+def sense_network(sizes):
+    """Each sense chain in equal sections, one bypass capacitor across each: RS1A and CS1A from
+    OUTP to the tap SP1, then RS1B and CS1B on to SENSE; one section keeps the names RS1 and CS1."""
+    sides = sizes["bypass_sides"]
+    count = len(sides)
+    if sizes["sense_segments"] % count:
+        raise SizingError(f"{sizes['sense_segments']} sense segments do not split into {count} sections")
+    per = sizes["sense_segments"] // count
+    found = []
+    for side, out in (("1", "OUTP"), ("2", "OUTN")):
+        taps = [out] + [f"S{out[-1]}{k}" for k in range(1, count)] + ["SENSE"]
+        for k, length in enumerate(sides):
+            tag = side + (chr(ord("A") + k) if count > 1 else "")
+            found += [Chain(f"RS{tag}", taps[k], taps[k + 1], "VSS", per, "fc_ota_rsense"),
+                      Mim(f"CS{tag}", taps[k], taps[k + 1], length, length)]
     return found
+
+
+def ladder_gain(caps, tap, load):
+    """High-frequency gain of a series-capacitor ladder from its driven end: caps from that end,
+    `tap` to ground at each inner node and `load` at the far end."""
+    seen = load
+    gain = 1.0
+    for k in range(len(caps) - 1, -1, -1):
+        gain *= caps[k] / (caps[k] + seen)
+        through = caps[k] * seen / (caps[k] + seen)
+        seen = tap + through
+    return gain
 
 
 # one corner
@@ -340,7 +368,9 @@ def evaluate(ctx, corner, run, sizes, sink_run):
 
     # load
     end = SEGMENT_END_F
-    bypass = design.bypass_ff * 1e-15
+    sections = [value * 1e-15 for value in design.bypass_ff]
+    # the ladder in series loads each output, SENSE being the differential ground
+    bypass = 1 / sum(1 / value for value in sections)
     load = (design.load_pf * 1e-12 + bypass + design.wiring_pf * 1e-12 + end
             + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"])
     slew_load = load - ops["M1"]["cgg"] + SLEW_EXTRA_F
@@ -402,8 +432,9 @@ def evaluate(ctx, corner, run, sizes, sink_run):
     pole_out = ops["MC6"]["gm"] / (2 * math.pi * out_cap)
     load_cap = ops["MC3"]["cgg"] + ops["MC5"]["cgg"] + ops["MC1"]["cdd"] + ops["MC3"]["cdd"]
     pole_load = ops["MC3"]["gm"] / (2 * math.pi * load_cap)
+    # both sides in parallel: each carries half of SENSE's load, and two segment ends at each tap
     sense_cap = ops["MC1"]["cgg"] + 2 * end
-    divider_hf = 2 * bypass / (2 * bypass + sense_cap)
+    divider_hf = ladder_gain(sections, 2 * end, sense_cap / 2)
     cm_load = design.load_pf * 1e-12 + design.wiring_pf * 1e-12 + end + ops["M5"]["cdd"] + ops["M7"]["cdd"]
     ugb_cm = transconductance_cm * divider_hf / (2 * math.pi * cm_load)
     pm_cm = 90 - math.degrees(math.atan(ugb_cm / pole_out)) - math.degrees(math.atan(ugb_cm / pole_load))
@@ -508,7 +539,7 @@ def choose(ctx, run, tail_units):
         "fixed_units": fixed_units, "share_units": SHARE_UNITS, "cmfb_diode_units": CMFB_DIODE_UNITS,
         "cmfb_pair_w": CMFB_PAIR[0], "cmfb_pair_l": CMFB_PAIR[1],
         "sense_segments": ctx.sense_segments, "divider_segments": _divider_segments(design),
-        "bypass_side": round(math.sqrt(design.bypass_ff * 1e-15 / MIM_F_PER_UM2) / 0.005) * 0.005,
+        "bypass_sides": [round(math.sqrt(value * 1e-15 / MIM_F_PER_UM2) / 0.005) * 0.005 for value in design.bypass_ff],
     }
 
 
@@ -528,7 +559,8 @@ def _sense_segments(ctx, budgets):
         if spare <= 0:
             return GAIN_SEGMENTS_MAX
         worst = max(worst, 1 / spare)
-    return min(GAIN_SEGMENTS_MAX, math.ceil(worst / SEGMENT_OHM))
+    sections = len(ctx.design.bypass_ff)
+    return min(GAIN_SEGMENTS_MAX, math.ceil(worst / SEGMENT_OHM / sections) * sections)
 
 
 def _runs(ctx, folder, tail_units, pair_fingers, jobs):

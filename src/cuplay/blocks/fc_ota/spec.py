@@ -2,6 +2,7 @@
 
 import tomllib
 from pathlib import Path
+from typing import Annotated
 
 import yaml
 from pydantic import BaseModel, ConfigDict, Field, ValidationError
@@ -29,7 +30,8 @@ class Design(BaseModel):
     load_pf: float = Field(gt=0)
     vcm_v: float = Field(gt=0)
     wiring_pf: float = Field(ge=0)
-    bypass_ff: float = Field(ge=0)
+    # one capacitor across each equal section of a sense chain, from the output to SENSE
+    bypass_ff: list[Annotated[float, Field(gt=0)]] = Field(min_length=1)
     divider_na: float = Field(gt=0)
     margins: Margins
 
