@@ -482,8 +482,11 @@ bench or row.
        against one bypass capacitor across each chain.
      - minor
      - Each sense chain in two sections, each bridged by its own MiM
-       capacitor (150 fF on the output side, 100 fF on the sense side).
-     - ``make cm-step`` at every corner: 27.9 us at ``tt_27`` and 28.3 us
-       at worst (``sf_m40``) to 0.1 %, peak 3.61 to 3.68. The tail left is
-       the chains' own R C; no row judges the step.
-     - Covered
+       capacitor (150 fF on the output side, 100 fF on the sense side),
+       which halved the settling (27.9 us at ``tt_27``, 28.3 us at worst)
+       and met every binding row. Not adopted yet: with it the ``swing``
+       bench's operating points solve several times slower and CI ran past
+       its hour.
+     - ``make cm-step`` at every corner; no row judges the step. The
+       sections are ``bypass_ff: [150, 100]`` in the design inputs.
+     - Open

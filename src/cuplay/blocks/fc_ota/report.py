@@ -203,10 +203,11 @@ def render(result, design, limits):
     divider = sizes["divider_segments"]
     sides = sizes["bypass_sides"]
     caps = ", ".join(f"{_f(side)} by {_f(side)} um" for side in sides)
+    across = (f"with one ``cap_mim_m3_1`` of {caps} across it" if len(sides) == 1 else
+              f"in {len(sides)} equal sections, with one ``cap_mim_m3_1`` across each: {caps} from the output to SENSE")
     out += [f"Each sense resistor (OUTP and OUTN to SENSE) is a chain of {sense} ``res_xhigh_po`` segments of",
-            f"{SEGMENT_WIDTH} by {SEGMENT_LENGTH} um in {len(sides)} equal sections, with one ``cap_mim_m3_1``",
-            f"across each section: {caps} from the output to SENSE. The VCM divider RV1 and RV2",
-            f"has {divider} segments a side.", ""]
+            f"{SEGMENT_WIDTH} by {SEGMENT_LENGTH} um, {across}.",
+            f"The VCM divider RV1 and RV2 has {divider} segments a side.", ""]
 
     out += ["Operating points at tt and 27 C", "===============================", "",
             "From the tables at the bias of the reference run. The second device of each pair (M2, M4C,",

@@ -182,7 +182,7 @@ The phase-margin estimate counts the folding node only, with an estimated juncti
 
 ## fc_ota
 
-`make netlist` (`cuplay.blocks.fc_ota.netlist`) writes the OTA from the sizes in `build/size/fc_ota.json`. Only kit devices are used, each unit is its own instance, and each section of a sense resistor and each divider half is a chain cell of its own (`fc_ota_rsense`, 109 segments of 0.35 by 45.5 um, two to each sense resistor, and `fc_ota_rdiv`, 134 segments), which keeps each view under 50 KB. The committed copies in `views/spice/` are compared with the built ones by both sign-off runs.
+`make netlist` (`cuplay.blocks.fc_ota.netlist`) writes the OTA from the sizes in `build/size/fc_ota.json`. Only kit devices are used, each unit is its own instance, and a sense resistor or divider half is a chain cell of its own (`fc_ota_rsense`, 218 segments of 0.35 by 45.5 um, and `fc_ota_rdiv`, 134 segments; with the bypass in sections, each section is one `fc_ota_rsense`), which keeps each view under 50 KB. The committed copies in `views/spice/` are compared with the built ones by both sign-off runs.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -193,7 +193,7 @@ The phase-margin estimate counts the folding node only, with an estimated juncti
 | CMFB_OUT, CMFB_IN | output, input | the CMFB amplifier's output and the sinks' share input; tie them together |
 | VDD_START | supply | the bias start-up branch's own supply; tie it to VDD |
 
-The tail and the top sources mirror the resistor-free reference (see Sizing procedure). Each sink is a fixed part in strong inversion, mirrored from BIASS, and a share set by the CMFB. The CMFB senses the outputs through the two chains, each in two equal sections bypassed by MiM capacitors of 150 fF (output side) and 100 fF (see Common-mode step), compares the sense node with VCM in a 4/4 um NMOS pair and drives the share devices through a 1:4 mirror into a five-unit diode. Each cascode gate comes from one strong-inversion diode fed by the reference, an lvt one on the PMOS side.
+The tail and the top sources mirror the resistor-free reference (see Sizing procedure). Each sink is a fixed part in strong inversion, mirrored from BIASS, and a share set by the CMFB. The CMFB senses the outputs through the two chains, each bypassed by a 100 fF MiM capacitor (see Common-mode step), compares the sense node with VCM in a 4/4 um NMOS pair and drives the share devices through a 1:4 mirror into a five-unit diode. Each cascode gate comes from one strong-inversion diode fed by the reference, an lvt one on the PMOS side.
 
 Sign-off judges each row of the specification on this schematic until the layout exists (`layout = ""` in `signoff/fc_ota.toml`, so each row is the item `ROW/schematic`). The benches are plain ngspice decks in `benches/`, with 1 pF on each output.
 
@@ -218,30 +218,30 @@ In unity-gain feedback the differential output per volt of an input common-mode 
 
 `make noise` (`cuplay.blocks.fc_ota.noise_report`) groups the noise contributions by schematic device, refers them to the input, ranks them beside the sizing's predicted parts and fails unless the squared contributors add up to the total within 1 %. `make op-table` (`cuplay.blocks.fc_ota.op_table`) reads `mos_op.txt`, which the `op` bench writes at level 0 with ngspice's `show` (naming no device and printing no figure, so the deck still runs on an extracted netlist), sums Id, gm and gds over each device's units and fails on a device or unit missing from it, a stray instance, or units that differ by more than 1 mV in Vds or Veff. One row is compared with a direct ngspice operating point in its test. At tt_27 the predictions are furthest off where the tables do not hold the drawn width: the 0.6 um lvt VBP stack sits 93 mV high, and the 5 um PMOS mirror units have Veff about 30 mV lower and up to 55 % less gds than the 2 um table devices predict.
 
-`signoff run signoff/fc_ota.toml -v` on the commit that split the sense chains into bypassed sections gave these figures over the 15 corners (the mismatch rows at tt_27 over 30 samples). The worst figure before it is from the same command on the commit that moved the sinks into strong inversion.
+`signoff run signoff/fc_ota.toml -v` on the commit that moved the sinks into strong inversion gave these figures over the 15 corners (the mismatch rows at tt_27 over 30 samples). The worst figure before it is from the same command on the commit before.
 
 | Row | Limit | Worst | Range | Worst before |
 |---|---|---|---|---|
-| `idd` | at most 10 uA | 9.66 uA at ff_27 | 7.52 to 9.66 | 9.66 uA |
-| `gain` | at least 60 dB | 62.9 dB at sf_m40 | 62.9 to 64.5 | 62.9 dB |
-| `ugb` | at least 3 MHz | 3.33 MHz at ss_125 | 3.33 to 4.07 | 3.25 MHz |
-| `pm` | at least 60 degrees | 77.2 degrees at sf_m40 | 77.2 to 78.2 | 77.3 degrees |
-| `slew` | at least 2 V/us | 2.26 V/us at ss_m40 | 2.26 to 2.91 | 2.19 V/us |
-| `cmfb_pm` | at least 45 degrees | 95.9 degrees at ff_m40 | 95.9 to 102.0 | 60.6 degrees |
-| `vocm_error` | at most 20 mV | 2.4 mV at sf_125 | 0.07 to 2.4 | 2.4 mV |
-| `vocm_error_mc` | at most 20 mV | 14.7 mV, sample 20 | 1.1 to 14.7 | 14.6 mV |
-| `powerup` | 0.9 to 1.1 | 0.997 at ss_m40 | 0.997 to 1.001 | 0.997 |
+| `idd` | at most 10 uA | 9.66 uA at ff_27 | 7.52 to 9.66 | 9.32 uA |
+| `gain` | at least 60 dB | 62.9 dB at sf_m40 | 62.9 to 64.5 | 63.1 dB |
+| `ugb` | at least 3 MHz | 3.25 MHz at ss_125 | 3.25 to 3.96 | 3.60 MHz |
+| `pm` | at least 60 degrees | 77.3 degrees at sf_m40 | 77.3 to 78.3 | 77.9 degrees |
+| `slew` | at least 2 V/us | 2.19 V/us at ss_m40 | 2.19 to 2.83 | 2.21 V/us |
+| `cmfb_pm` | at least 45 degrees | 60.6 degrees at ff_m40 | 60.6 to 65.0 | 55.8 degrees |
+| `vocm_error` | at most 20 mV | 2.4 mV at sf_125 | 0.07 to 2.4 | 4.0 mV |
+| `vocm_error_mc` | at most 20 mV | 14.6 mV, sample 20 | 1.2 to 14.6 | 13.7 mV |
+| `powerup` | 0.9 to 1.1 | 0.997 at ss_m40 | 0.997 to 1.002 | 1.047 |
 | `startup_off` | at most 50 nA | 0.11 nA at ff_125 | 0.003 to 0.11 | 0.11 nA |
 | `pm_gap` | at most 10 degrees | 0 at every corner | no overshoot of 1 % at any corner | 0 |
-| `noise` (stretch) | at most 50 nV/rtHz | 76.0 nV/rtHz at fs_125, missed | 56.3 to 76.0 | 76.0 nV/rtHz |
-| `offset_sigma` (stretch) | at most 2 mV | 1.99 mV, sigma of 30 samples | | 1.99 mV |
-| `swing` (stretch) | at least 2 Vpp | 1.53 Vpp at fs_125, missed | 1.53 to 2.22 | 1.53 Vpp |
-| `cmrr` (stretch) | at least 70 dB | 89.7 dB, sample 2 | 89.7 to 130.7 | 89.7 dB |
-| `psrr` (stretch) | at least 60 dB | 81.7 dB, sample 2 | 81.7 to 113.7 | 81.7 dB |
-| `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.43 V |
-| `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.16 V |
+| `noise` (stretch) | at most 50 nV/rtHz | 76.0 nV/rtHz at fs_125, missed | 56.3 to 76.0 (60.4 at tt_27) | 96.8 nV/rtHz |
+| `offset_sigma` (stretch) | at most 2 mV | 1.99 mV, sigma of 30 samples | | 2.51 mV |
+| `swing` (stretch) | at least 2 Vpp | 1.53 Vpp at fs_125, missed | 1.53 to 2.22 | 0.68 Vpp |
+| `cmrr` (stretch) | at least 70 dB | 89.7 dB, sample 2 | 89.7 to 131 | 73.6 dB |
+| `psrr` (stretch) | at least 60 dB | 81.7 dB, sample 2 | 81.7 to 113.7 | 76.4 dB |
+| `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.66 V |
+| `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.26 V |
 
-Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The bypass sections moved only the rows that the output load and the common-mode loop set (see Common-mode step). The run took 16 minutes on 8 cores, against 10 before, because the `swing` and `icmr` benches' operating points solve more slowly at some corners (see Common-mode step). A clean `.ci/run` under `taskset -c 0,1` took 33 minutes on the commit before.
+Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). The run took 10 minutes on 8 cores, as before, and a clean `.ci/run` of the same commit under `taskset -c 0,1` took 33 minutes, 27 of them in the fc_ota spec check.
 
 ### Noise, offset and swing
 
@@ -277,38 +277,37 @@ The attempts were scratch runs of the benches at the 15 corners (not committed),
 
 The next attempt at noise would have to lower the sinks' thermal noise or raise gm1. A smaller gm/ID in the sinks costs the swing at 125 C, where it is already short, and a larger tail costs the supply row, which has 0.34 uA left. Tops below half the tail would raise gm1 at the same slew rate, but the common-mode loop would then fight the slewing edge, since the two outputs slew at different rates. Neither is likely to bring 76 nV/rtHz to 50 at 125 C, where the pair and the top sources alone give 43.7 (fs_125). The swing at 125 C would need cascodes that need less than a few thermal voltages, which a weak-inversion cascode cannot give.
 
-The reference has a second solution with no current, which the start-up branch removes. Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us was therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias. With the sinks in strong inversion and shorter sense chains the row read 0.997 to 1.002, with the common mode at 0.898 to 0.904 V at the reading, and with the bypass in sections it reads 0.997 to 1.001. These two checks were not repeated on either later design.
+The reference has a second solution with no current, which the start-up branch removes. Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us was therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias. With the sinks in strong inversion and shorter sense chains the row reads 0.997 to 1.002, with the common mode at 0.898 to 0.904 V at the reading. These two checks were not repeated on the new design.
 
-The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in the generator, and sign-off's faults check must see `idd` fail. In the run above the patched schematic drew 9.73 uA to 12.59 uA (ff_27), so the row fails by value at 13 of the 15 corners. The sizing report predicts 9.08 to 11.96 uA for the same patch.
+The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in the generator, and sign-off's faults check must see `idd` fail. In the run above the patched schematic drew 9.73 uA to 12.59 uA (ff_27), so the row fails by value at 13 of the 15 corners. The sizing report predicts 9.11 to 11.99 uA for the same patch.
 
 ### Common-mode step
 
 `make cm-step` (`cuplay.blocks.fc_ota.cm_step`) runs the `cm_step` bench and the `loop_cm` probe at the 15 corners in plain ngspice (about 5 minutes on 6 cores) and writes `doc/fc_ota_cm_step.rst` with the plot of the step at tt_27 and at the slowest corner. No row judges the step, so it runs outside CI. Its reading is tested in `tests/test_fc_ota_cm_step.py` on `tests/cases/fc_ota_cm_standin.spice`, an ideal common-mode loop with a planted sense network, against hand figures: a two-pole loop at damping 0.5 (16.3 % overshoot, settling times from the analytic response, implied margin beside the probe's), a doublet of 30 us with a 50 % tail (peak 1.5, settling 30 us times ln 50 and ln 500, pole and zero from the phase dip within 4 %), a tail that does not settle inside the run and one just inside and just past the bench's last-third rule (each an `Error` line), a loop that does not follow VCM, and missing or garbled logs and waveforms. The pole and zero come from the dip as one doublet: r - 1/r is twice the tangent of the dip's depth, and the pole and zero lie at the dip's frequency over and times r.
 
-Before, each sense chain (218 segments, 73 MOhm, 0.32 pF of its own to the substrate) had one 100 fF bypass. A 10 mV step of VCM then moved the outputs' common mode to 2.31 times its final change at tt_27, within 1 % after 35.5 us and 0.1 % after 53.7 us, and the slowest corner (ss_125) was within 0.1 % after 54.2 us (`make cm-step` on the commit before). The loop probe read 60.6 to 65.0 degrees. The cause is the sense network, not the loop. An ac run of the sense node over the outputs' common mode at tt_27 (a scratch deck of the bench's circuit, not committed) reads 1 at DC, 0.33 at 40 kHz and 0.73 at 1 MHz. At 1 MHz the bypass holds SENSE against the CMFB gate and the chains' last segments, about 74 fF. In the tens of kHz each chain's distributed capacitance draws a current that cancels part of the bypass's, and the loop, fast beside that, holds SENSE at VCM, so the outputs follow VCM over that transfer: a jump to about twice the change, then a decay at the chains' own pace. As one doublet with the same phase dip (-31.9 degrees at 12.6 kHz) the pole is at 7.41 kHz and the zero at 24.17 kHz.
+Each sense chain (218 segments, 73 MOhm, 0.32 pF of its own to the substrate) has one 100 fF bypass. A 10 mV step of VCM moves the outputs' common mode to 2.31 times its final change at tt_27, within 1 % after 35.5 us and 0.1 % after 53.7 us, and the slowest corner (ss_125) is within 0.1 % after 54.2 us (`make cm-step` on this commit). The loop probe reads 60.6 to 65.0 degrees. The cause is the sense network, not the loop. An ac run of the sense node over the outputs' common mode at tt_27 (a scratch deck of the bench's circuit, not committed) reads 1 at DC, 0.33 at 40 kHz and 0.73 at 1 MHz. At 1 MHz the bypass holds SENSE against the CMFB gate and the chains' last segments, about 74 fF. In the tens of kHz each chain's distributed capacitance draws a current that cancels part of the bypass's, and the loop, fast beside that, holds SENSE at VCM, so the outputs follow VCM over that transfer: a jump to about twice the change, then a decay at the chains' own pace. As one doublet with the same phase dip (-31.9 degrees at 12.6 kHz) the pole is at 7.41 kHz and the zero at 24.17 kHz.
 
 The tail is the chain's own R C (73 MOhm by 0.32 pF, 23 us). A larger bypass makes the jump smaller but the decay longer, and a smaller one the reverse, with less loop gain at high frequency. Splitting each chain into sections, each bridged by its own capacitor, drives the middle of the chain from the output and shortens the decay. The attempts, first on the sense network alone under an ideal loop of 1.6 MHz with a 2.5 MHz pole (scratch runs, not committed), then on the whole schematic at tt_27 with the bench:
 
 | Bypass per chain, output side first | Peak | 1 % (us) | 0.1 % (us) | Probe margin, loop gain crossing | Run |
 |---|---|---|---|---|---|
-| 100 fF across the chain (before) | 2.31 | 35.5 | 53.7 | 61.1 degrees | schematic |
+| 100 fF across the chain (kept) | 2.31 | 35.5 | 53.7 | 61.1 degrees | schematic |
 | 200 fF across the chain | 1.84 | 49.9 | 70.1 | | network |
 | 400 fF across the chain | 1.44 | 103.0 | 160.0 | | network |
 | 100 fF across, 150 fF from the output to the middle | 2.11 | 36.4 | 45.3 | | network |
 | 200 and 200 fF, two sections | 3.06 | 22.7 | 49.1 | | network |
 | 100 and 100 fF | 5.22 | 21.3 | 30.1 | | network |
 | 200 and 100 fF | 3.24 | 25.8 | 40.5 | 89.8 degrees, 515 kHz | schematic |
-| 150 and 100 fF (chosen) | 3.66 | 19.7 | 27.9 | 96.9 degrees, 436 kHz | schematic |
+| 150 and 100 fF | 3.66 | 19.7 | 27.9 | 96.9 degrees, 436 kHz | schematic |
 | 200, 100 and 100 fF, three sections | 5.23 | 17.3 | 21.5 | 71.0 degrees, 153 kHz | schematic |
 
-The network alone read 34.2 and 52.1 us for the single 100 fF bypass, against 35.5 and 53.7 on the schematic. Two sections of 150 and 100 fF halve both settling times at every corner: `make cm-step` gives 19.7 and 27.9 us at tt_27 and 20.1 and 28.3 us at the slowest corner, sf_m40, with a peak of 3.61 to 3.68. As one doublet the pole is at 9.45 kHz and the zero at 47.65 kHz. The costs:
+The network alone read 34.2 and 52.1 us for the single 100 fF bypass, against 35.5 and 53.7 on the schematic. Two sections of 150 and 100 fF (`bypass_ff: [150, 100]` in `specs/fc_ota.yaml`, which the sizing, the netlist and the reports take) halve both settling times at every corner. On a working tree with them (not committed), `make cm-step` gave 19.7 and 27.9 us at tt_27, and 20.1 and 28.3 us at the slowest corner, sf_m40, with a peak of 3.61 to 3.68. As one doublet the pole is at 9.45 kHz and the zero at 47.65 kHz. On the same tree `signoff run signoff/fc_ota.toml -v` met every binding row at all 15 corners:
 
-- The loop's gain at high frequency falls with the ladder's (the sense node over the outputs' common mode at 1 MHz, 0.73 before and 0.50 after, scratch ac runs at tt_27), so the common-mode loop crosses lower (248 kHz at ss_125 and 421 kHz at ff_m40, against 612 and 767 kHz) and its margin rises to 95.9 to 102.0 degrees from 60.6 to 65.0.
 - The ladder in series loads each output with 60 fF instead of 100, so the UGB rose from 3.25 to 3.33 MHz and the slew rate from 2.19 to 2.26 V/us at their worst corners. The gain is unchanged, because the chains keep their 218 segments.
-- MiM area: two capacitors of 75 um2 and two of 50 um2 (250 um2 of plate) instead of two of 50 um2.
-- The peak: a VCM step shows 3.6 times its size on the outputs for a few microseconds. VCM is static in use. A disturbance injected at the outputs was not run; by the transfer above it meets the fast loop first and should not show the tail's size.
-- Bench time: the operating points of the `swing` bench take longer to solve. On the schematic at ss_27 and fs_27 one run each took 526 and 441 s against 78 and 53 s before (scratch runs, four at a time on 8 cores), with the figures the same to the digit. Direct Newton iteration now fails at most points, and gmin stepping finds them. With ideal capacitors in place of the MiM cells both runs were still unfinished after 7 minutes, and in a dc solve a capacitor changes only the matrix's structure, so this is the solver's pivot order. With the chains listed before the capacitors, as `make netlist` now writes them, the two runs took 291 and 145 s.
+- The loop's gain at high frequency falls with the ladder's (the sense node over the outputs' common mode at 1 MHz, 0.73 and 0.50, scratch ac runs at tt_27). The common-mode loop therefore crosses lower (248 kHz at ss_125 and 421 kHz at ff_m40, against 612 and 767 kHz), and its margin rises from 60.6 to 65.0 degrees to 95.9 to 102.0.
+- `powerup` read 0.997 at ss_m40, as now.
+- MiM area: two capacitors of 75 um2 and two of 50 um2 instead of two of 50 um2.
 
-Three sections would settle faster still (21.5 us to 0.1 %), but they leave the loop crossing at 122 to 153 kHz and the peak at 5.2. The remaining tail is the chains' R C and is named here rather than fixed: a shorter one needs fewer segments, which the gain row does not allow (see Sizing procedure).
+The design keeps the single bypass for now, because of what the sections cost the benches, not the circuit. With the taps' capacitors, ngspice's direct Newton iteration fails at most operating points of the `swing` bench at some corners, and gmin stepping then finds them. On the schematic at ss_27 and fs_27 one run took 526 and 441 s against 78 and 53 s (scratch runs, four at a time on 8 cores), with the figures the same to the digit. With ideal capacitors in place of the MiM cells both runs were still unfinished after 7 minutes. In a dc solve a capacitor changes only the matrix's structure, so this is the solver's pivot order. With the chains listed before the capacitors, as `make netlist` writes them, the two runs took 291 and 145 s. Even so, the sign-off run took 16 minutes on 8 cores against 10, and a clean `.ci/run` under `taskset -c 0,1` was still in the fc_ota spec check (at `icmr` sf_125) after 60 minutes, over CI's hour, and was stopped there. The sections wait for a sturdier solve of the `swing` and `icmr` points (the bench cost work). Three sections would settle faster still (21.5 us to 0.1 %), but they leave the loop crossing at 122 to 153 kHz and the peak at 5.2. Whichever is chosen, the tail left is the chains' R C, and a shorter one needs fewer segments, which the gain row does not allow (see Sizing procedure).
 
-At the plan's low crossing supply, `signoff sim signoff/fc_ota.toml powerup step_large --schematic --samples 0 --at vdd=1.62` at the 15 corners gives at ss_m40, the worst corner of both, a `powerup` ratio of 0.948 before and 0.949 after and a slew rate of 2.114 and 2.183 V/us, so both hold on the design before this change as well. The review's 1.119 and 1.989 V/us were from the design with the sinks in weak inversion. At that corner the outputs' common mode is within 2 mV of its 0.81 V at the reading, so the ratio's 5 % shortfall is the bias still rising at -40 C, not the sense chains.
+At the plan's low crossing supply, `signoff sim signoff/fc_ota.toml powerup step_large --schematic --samples 0 --at vdd=1.62` at the 15 corners gives at ss_m40, the worst corner of both, a `powerup` ratio of 0.948 and a slew rate of 2.114 V/us (0.949 and 2.183 V/us with two sections), so both hold. The review's 1.119 and 1.989 V/us were from the design with the sinks in weak inversion. At that corner the outputs' common mode is within 2 mV of its 0.81 V at the reading, so the ratio's 5 % shortfall is the bias still rising at -40 C, not the sense chains.
