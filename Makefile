@@ -5,7 +5,7 @@ VENV := .venv
 PY := PYTHONPATH=src $(VENV)/bin/python
 SWEEP := tests/cases/primitives_sweep.yaml
 
-.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table offset cm-step test clean
+.PHONY: all venv views check update-views signoff lut size update-sizing netlist noise op-table offset cm-step mc test clean
 
 all: views
 
@@ -73,6 +73,10 @@ offset: netlist
 cm-step: netlist
 	$(PY) -m cuplay.blocks.fc_ota.cm_step --out doc/fc_ota_cm_step.rst --plot doc/fc_ota_cm_step.svg \
 		--runs build/cm_step --jobs $$(nproc)
+
+# mismatch figures over 500 fixed-seed samples at tt_27 beside CI's 30, through signoff sim, outside CI
+mc: netlist
+	$(PY) -m cuplay.blocks.fc_ota.mc_report --out doc/fc_ota_mc.rst --runs build/mc --jobs $$(nproc)
 
 test: venv
 	$(MAKE) size

@@ -19,13 +19,17 @@ Rinn srcn INN 10g
 Rfbp OUTN INP 10g
 Rfbn OUTP INN 10g
 
-* a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option itl1=500 gminsteps=1 srcsteps=20
+* a 2 ms transient as the last resort for the operating point lets the sense chains settle, and
+* reltol is tightened because a close start can stop Newton early at the default
+.option reltol=1e-5 itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(INP)={(src + vdd/2)/2} v(INN)={(src + vdd/2)/2}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
+* the first point resets
+alterparam start_temp = $temp
 
 * The differential gain at 1 Hz, from the pair's inputs to the outputs, is taken on a coarse
 * grid of the source from -0.8 V to 2.6 V (the pair near -0.05 V to 1.75 V; the source at 0.9 V

@@ -16,13 +16,17 @@ Vfbn INP OUTN 0
 Vprobe CMFB_IN CMFB_OUT dc 0 ac 0
 Iprobe 0 CMFB_IN dc 0 ac 0
 
-* a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option itl1=500 gminsteps=1 srcsteps=20
+* a 2 ms transient as the last resort for the operating point lets the sense chains settle, and
+* reltol is tightened because a close start can stop Newton early at the default
+.option reltol=1e-5 itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
+alterparam start_temp = $temp
+reset
 
 * voltage injection, then current injection
 alter @Vprobe[acmag] = 1

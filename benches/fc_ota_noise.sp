@@ -16,13 +16,17 @@ Vlevel level 0 {level} ac 1
 Efbp INP OUTN level 0 0.5
 Efbn OUTP INN level 0 0.5
 
-* a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option itl1=500 gminsteps=1 srcsteps=20
+* a 2 ms transient as the last resort for the operating point lets the sense chains settle, and
+* reltol is tightened because a close start can stop Newton early at the default
+.option reltol=1e-5 itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={(vdd + level)/2} v(OUTN)={(vdd - level)/2} v(INP)={vdd/2} v(INN)={vdd/2}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
+alterparam start_temp = $temp
+reset
 op
 let idd = -(i(Vsupply) + i(Vstart))
 let diff = v(OUTP) - v(OUTN)

@@ -15,16 +15,19 @@ Vlevel level 0 {level}
 Efbp INP OUTN level 0 0.5
 Efbn OUTP INN level 0 0.5
 
-* Each level is solved afresh from a start near its outputs, with dynamic gmin stepping after
-* 500 Newton iterations. Stepping from the last level often failed, and ngspice's last
-* resort, a 10 us transient, then returned the unsettled sense chains as the solution;
-* 2 ms lets them settle.
-.option itl1=500 gminsteps=1 srcsteps=20
+* Each level is solved afresh from a start near its outputs and the inner nets' values, with
+* dynamic gmin stepping after 100 Newton iterations. reltol is tightened because at the default a
+* close start can stop Newton with the common mode still 0.5 mV from its solution. ngspice's last
+* resort, a 2 ms transient, lets the sense chains settle.
+.option reltol=1e-5 itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={(vdd + level)/2} v(OUTN)={(vdd - level)/2} v(INP)={vdd/2} v(INN)={vdd/2}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
+alterparam start_temp = $temp
+reset
 op
 * MOS operating points at level 0 into mos_op.txt for the op table. altshow writes each
 * instance under its full name (the column form cuts names at 21 characters), and a netlist

@@ -16,12 +16,16 @@ Vfbn INP OUTN 0
 
 * gear, because trapezoidal integration shows start-up current at -40 C that neither solution has
 * a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option method=gear itl1=500 gminsteps=1 srcsteps=20
+.option method=gear itl1=100 gminsteps=1 srcsteps=20
+.nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
-tran 50n 60u 0 100n
+alterparam start_temp = $temp
+reset
+tran 1u 60u
 let idd = -(i(Vsupply) + i(Vstart))
 let out_cm = (v(OUTP) + v(OUTN)) / 2
 meas tran idd_ramp find idd at=60u

@@ -15,13 +15,16 @@ Efbp INP OUTN level 0 0.5
 Efbn OUTP INN level 0 0.5
 
 * a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option itl1=500 gminsteps=1 srcsteps=20
+.option itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={vdd/2 - 0.25} v(OUTN)={vdd/2 + 0.25}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
-tran 5n 4.5u 0 10n
+alterparam start_temp = $temp
+reset
+tran 10n 4.5u 0 25n
 let vd = v(OUTP) - v(OUTN)
 meas tran high max vd from=0.5u to=2.5u
 meas tran low min vd from=2.5u to=4.5u

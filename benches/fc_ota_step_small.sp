@@ -21,12 +21,15 @@ Iprobep 0 fbp dc 0 ac 0
 Iproben 0 fbn dc 0 ac 0 180
 
 * a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option itl1=500 gminsteps=1 srcsteps=20
+.option itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2}
+.include fc_ota_start.inc
 
 .control
 set num_threads=1
 optran 1 1 20 1u 2m 0
+alterparam start_temp = $temp
+reset
 
 * loop margin, voltage then current injection
 alter @Vprobep[acmag] = 0.5

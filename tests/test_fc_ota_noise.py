@@ -131,6 +131,7 @@ def test_bench_refuses_a_summary_off_100k(tmp_path):
     text = BENCH.read_text()
     assert "1meg 40" in text
     deck.write_text(text.replace("1meg 40", "1meg 30"))
+    benchrun.with_includes(tmp_path)
     assert "not at 100 kHz" in refusal(tmp_path, bench=deck)
 
 

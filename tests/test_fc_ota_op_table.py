@@ -285,6 +285,7 @@ def probe_deck(tmp_path, units):
              "print m1_id m1_gm m1_gds m1_vds m1_veff", ".endc", ".end"]
     path = tmp_path / "probe.sp"
     path.write_text("\n".join(deck) + "\n")
+    benchrun.with_includes(tmp_path)
     return path
 
 
