@@ -15,8 +15,10 @@ Vfbp INN OUTP 0
 Vfbn INP OUTN 0
 
 * gear, because trapezoidal integration shows start-up current at -40 C that neither solution has
+* trtol=1 with steps of up to 1 us: at the default trtol the slow start at 1.62 V and -40 C read
+* 0.37 where 20 ns steps read 0.98
 * a 2 ms transient as the last resort for the operating point lets the sense chains settle
-.option method=gear itl1=100 gminsteps=1 srcsteps=20
+.option method=gear trtol=1 itl1=100 gminsteps=1 srcsteps=20
 .nodeset v(OUTP)={vdd/2} v(OUTN)={vdd/2}
 .include fc_ota_start.inc
 
@@ -30,6 +32,8 @@ let idd = -(i(Vsupply) + i(Vstart))
 let out_cm = (v(OUTP) + v(OUTN)) / 2
 meas tran idd_ramp find idd at=60u
 meas tran out_cm_read find out_cm at=60u
+* the ratio's reference at the tighter tolerance of the operating-point benches
+option reltol=1e-5
 op
 let idd_op = -(i(Vsupply) + i(Vstart))
 

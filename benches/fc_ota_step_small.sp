@@ -58,7 +58,7 @@ else
   * both steps
   alter @Iprobep[acmag] = 0
   alter @Iproben[acmag] = 0
-  tran 1n 1.71u 0 5n
+  tran 1n 1.71u 0 10n
   let vd = v(OUTP) - v(OUTN)
   meas tran start_small find vd at=0.1u
   meas tran end_small find vd at=0.9u

@@ -483,10 +483,12 @@ bench or row.
      - minor
      - Each sense chain in two sections, each bridged by its own MiM
        capacitor (150 fF on the output side, 100 fF on the sense side),
-       which halved the settling (27.9 us at ``tt_27``, 28.3 us at worst)
-       and met every binding row. Not adopted yet: with it the ``swing``
-       bench's operating points solve several times slower and CI ran past
-       its hour.
-     - ``make cm-step`` at every corner; no row judges the step. The
-       sections are ``bypass_ff: [150, 100]`` in the design inputs.
-     - Open
+       which halves the settling (27.9 us at ``tt_27``, 28.3 us at worst)
+       and meets every binding row. It waited until the benches started
+       their operating points from the inner nets' values, because with
+       the taps' capacitors the ``swing`` bench's points solved several
+       times slower.
+     - ``make cm-step`` at every corner (no row judges the step), and
+       ``signoff run signoff/fc_ota.toml -v`` with ``bypass_ff: [150, 100]``
+       in the design inputs: ``cmfb_pm`` 95.9 to 102.0 degrees.
+     - Covered

@@ -70,7 +70,10 @@ def run(bench, folder, cells, figures, params=(), after=(), process="tt", temp=2
     parsing takes about 5 s, is left out where neither the deck nor a cell uses a kit device."""
     body = Path(bench).read_text().splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
-    body = [_included(bench, line) for line in body]
+    try:
+        body = [ngspice.included(bench, line) for line in body]
+    except ngspice.SimError as error:
+        raise BenchError(str(error)) from None
     texts = [Path(cell).read_text() for cell in cells if Path(cell).is_file()] + ["\n".join(body), *after]
     deck = [f"* {Path(bench).stem} at {process}, {temp} C", f".temp {temp}"]
     if any("sky130_fd_pr__" in text for text in texts):
@@ -79,17 +82,6 @@ def run(bench, folder, cells, figures, params=(), after=(), process="tt", temp=2
     deck += [f".param {name}={value}" for name, value in params]
     deck += body + list(after) + [".end"]
     return run_deck(folder, deck, figures)
-
-
-def _included(bench, line):
-    """A bench's own .include, by a path from its folder as sign-off reads it."""
-    words = line.split()
-    if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-        path = Path(bench).parent / words[1]
-        if not path.is_file():
-            raise BenchError(f"{bench} includes {words[1]}, which is not beside it")
-        return f".include {path.resolve()}"
-    return line
 
 
 def with_includes(folder):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -333,3 +334,41 @@ def test_swing_beyond_the_grid_is_a_bound(tmp_path):
 
 def test_swing_dead_amplifier_gives_no_figure(tmp_path):
     assert "amplifier is off" in refusal("swing", tmp_path, gm1="1n")
+
+
+# starting values
+
+START = ROOT / "benches/fc_ota_start.inc"
+
+
+def netlist_nets():
+    """The nets of fc_ota in the committed schematic, lower case."""
+    nets = set()
+    for line in (ROOT / "views/spice/fc_ota.spice").read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xrcm" and not words[0].startswith(".") and len(words) > 3:
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
+def test_start_values_name_nets_of_the_schematic():
+    # a reset refuses a nodeset on a net that the netlist lacks, so each must exist
+    lines = [line for line in START.read_text().splitlines() if line.startswith(".nodeset")]
+    named = [re.fullmatch(r"\.nodeset v\(xdut\.(\w+)\)=\{start_\1\}", line) for line in lines]
+    assert len(lines) >= 10 and all(named)
+    missing = {match.group(1) for match in named} - netlist_nets()
+    assert not missing
+
+
+@pytest.mark.parametrize("bench", BENCHES + ("noise",))
+def test_every_bench_takes_the_start_values(bench):
+    text = (ROOT / f"benches/fc_ota_{bench}.sp").read_text()
+    assert ".include fc_ota_start.inc" in text
+    assert "alterparam start_temp = $temp" in text
+
+
+def test_bench_without_its_include_fails(tmp_path):
+    deck = tmp_path / "fc_ota_op.sp"
+    deck.write_text((ROOT / "benches/fc_ota_op.sp").read_text())
+    with pytest.raises(benchrun.BenchError, match="fc_ota_start.inc, which is not beside it"):
+        benchrun.run(deck, tmp_path, [STANDIN], FIGURES["op"])

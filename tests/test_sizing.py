@@ -62,7 +62,7 @@ def test_wrong_type_is_named(tmp_path, limits):
 
 @pytest.mark.parametrize("value", ["[150, 0]", "[]", "100"])
 def test_bypass_needs_a_capacitor_in_each_section(tmp_path, limits, value):
-    text = DESIGN.read_text().replace("bypass_ff: [100]", f"bypass_ff: {value}")
+    text = DESIGN.read_text().replace("bypass_ff: [150, 100]", f"bypass_ff: {value}")
     assert "bypass_ff" in refusal(write(tmp_path, text), limits)
 
 
@@ -111,10 +111,10 @@ def test_slew_and_ugb_by_hand(built):
     b = built["budgets"]["tt_27"]
     ops = b["ops"]
 
-    # Co = 1 pF load + the bypass ladder in series (the committed 100 fF) + 50 fF wiring + 0.74 fF
-    # resistor end + input gate + cascode drains
-    assert DESIGN.read_text().count("bypass_ff: [100]") == 1
-    load = 1e-12 + 100e-15 + 50e-15 + 0.74e-15 + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"]
+    # Co = 1 pF load + the bypass ladder in series (the committed 150 and 100 fF, 60 fF) + 50 fF
+    # wiring + 0.74 fF resistor end + input gate + cascode drains
+    assert DESIGN.read_text().count("bypass_ff: [150, 100]") == 1
+    load = 1e-12 + 60e-15 + 50e-15 + 0.74e-15 + ops["M1"]["cgg"] + ops["M5"]["cdd"] + ops["M7"]["cdd"]
     assert b["load_pf"] == pytest.approx(load * 1e12, rel=1e-9)
     assert 1.25 < b["load_pf"] < 1.35
 
@@ -186,8 +186,9 @@ def test_sense_segments_follow_the_worst_corner(limits, order):
     budgets = dict(corners[::-1] if order else corners)
     worst = 1 / (40e-6 / need - 1 / 60e6)
     assert 85e6 < worst < 87e6
-    # rounded up to whole sections: one in the committed YAML, then two and three
-    assert len(ctx.design.bypass_ff) == 1
+    # rounded up to whole sections: one, two as in the committed YAML, and three
+    assert len(ctx.design.bypass_ff) == 2
+    ctx.design = ctx.design.model_copy(update={"bypass_ff": [100.0]})
     assert sizing._sense_segments(ctx, budgets) == math.ceil(worst / sizing.SEGMENT_OHM)
     ctx.design = ctx.design.model_copy(update={"bypass_ff": [150.0, 100.0]})
     assert sizing._sense_segments(ctx, budgets) == math.ceil(worst / sizing.SEGMENT_OHM / 2) * 2

@@ -21,19 +21,19 @@ Rp OUTP_I OUTP 1k
 Bn OUTN_I VSS V = v(VCM) + 3 * v(DB) - v(DIFF) / 2
 Rn OUTN_I OUTN 1k
 * the real cell's inner nets, which the benches' starting values name
-Rinner_biasn biasn VSS 1g
-Rinner_biasp biasp VSS 1g
-Rinner_biass biass VSS 1g
-Rinner_cm1 cm1 VSS 1g
-Rinner_cm2 cm2 VSS 1g
-Rinner_cmt cmt VSS 1g
-Rinner_fold1 fold1 VSS 1g
-Rinner_fold2 fold2 VSS 1g
-Rinner_refa refa VSS 1g
-Rinner_refx refx VSS 1g
-Rinner_sense sense VSS 1g
-Rinner_start start VSS 1g
-Rinner_top1 top1 VSS 1g
-Rinner_top2 top2 VSS 1g
-Rinner_vbn vbn VSS 1g
+Rinner_biasn biasn VSS 1g noisy=0
+Rinner_biasp biasp VSS 1g noisy=0
+Rinner_biass biass VSS 1g noisy=0
+Rinner_cm1 cm1 VSS 1g noisy=0
+Rinner_cm2 cm2 VSS 1g noisy=0
+Rinner_cmt cmt VSS 1g noisy=0
+Rinner_fold1 fold1 VSS 1g noisy=0
+Rinner_fold2 fold2 VSS 1g noisy=0
+Rinner_refa refa VSS 1g noisy=0
+Rinner_refx refx VSS 1g noisy=0
+Rinner_sense sense VSS 1g noisy=0
+Rinner_start start VSS 1g noisy=0
+Rinner_top1 top1 VSS 1g noisy=0
+Rinner_top2 top2 VSS 1g noisy=0
+Rinner_vbn vbn VSS 1g noisy=0
 .ends fc_ota

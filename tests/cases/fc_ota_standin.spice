@@ -58,18 +58,18 @@ Rcmo cmo_int CMFB_OUT 10
 Rcmi CMFB_IN VSS 1g
 Ccmi CMFB_IN VSS 10f
 * the real cell's inner nets, which the benches' starting values name
-Rinner_biasn biasn VSS 1g
-Rinner_biasp biasp VSS 1g
-Rinner_biass biass VSS 1g
-Rinner_cm1 cm1 VSS 1g
-Rinner_cmt cmt VSS 1g
-Rinner_fold1 fold1 VSS 1g
-Rinner_fold2 fold2 VSS 1g
-Rinner_refa refa VSS 1g
-Rinner_refx refx VSS 1g
-Rinner_sense sense VSS 1g
-Rinner_start start VSS 1g
-Rinner_top1 top1 VSS 1g
-Rinner_top2 top2 VSS 1g
-Rinner_vbn vbn VSS 1g
+Rinner_biasn biasn VSS 1g noisy=0
+Rinner_biasp biasp VSS 1g noisy=0
+Rinner_biass biass VSS 1g noisy=0
+Rinner_cm1 cm1 VSS 1g noisy=0
+Rinner_cmt cmt VSS 1g noisy=0
+Rinner_fold1 fold1 VSS 1g noisy=0
+Rinner_fold2 fold2 VSS 1g noisy=0
+Rinner_refa refa VSS 1g noisy=0
+Rinner_refx refx VSS 1g noisy=0
+Rinner_sense sense VSS 1g noisy=0
+Rinner_start start VSS 1g noisy=0
+Rinner_top1 top1 VSS 1g noisy=0
+Rinner_top2 top2 VSS 1g noisy=0
+Rinner_vbn vbn VSS 1g noisy=0
 .ends fc_ota

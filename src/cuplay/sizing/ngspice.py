@@ -28,6 +28,18 @@ def kit_library():
     return library
 
 
+def included(bench, line):
+    """`line` with a bench's own relative .include given by its path from the bench's folder, as
+    sign-off reads it; SimError where the file is not there."""
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+        path = Path(bench).parent / words[1]
+        if not path.is_file():
+            raise SimError(f"{bench} includes {words[1]}, which is not beside it")
+        return f".include {path.resolve()}"
+    return line
+
+
 def run(folder, lines, name, timeout, stale=()):
     """Write `lines` to folder/run.sp, run ngspice there and return its output. An exit code,
     an error line or a time-out raises SimError naming the run."""

@@ -69,18 +69,11 @@ def deck(bench, corner, library, cells, params=()):
     lines.append(f".temp {corner['temp']}")
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     lines += [f".param {name}={value}" for name, value in params]
-    return lines + [_included(bench, line) for line in body if line.strip().lower() != ".end"] + [".end"]
-
-
-def _included(bench, line):
-    """A bench's own .include, by a path from its folder as sign-off reads it."""
-    words = line.split()
-    if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
-        path = Path(bench).parent / words[1]
-        if not path.is_file():
-            raise StepError(f"{bench} includes {words[1]}, which is not beside it")
-        return f".include {path.resolve()}"
-    return line
+    try:
+        body = [ngspice.included(bench, line) for line in body if line.strip().lower() != ".end"]
+    except ngspice.SimError as error:
+        raise StepError(str(error)) from None
+    return lines + body + [".end"]
 
 
 def parse(text, name, figures):

@@ -15,6 +15,7 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 | `make op-table` | runs the `op` bench at tt_27 on the schematic through `signoff sim` and writes `doc/fc_ota_op_table.rst`, every transistor beside the sizing's prediction |
 | `make offset` | shifts the gate of each schematic device by 1 mV in turn in plain ngspice at tt_27 and writes `doc/fc_ota_offset.rst`, every device's share of the input offset and of the output common-mode error |
 | `make cm-step` | runs the `cm_step` and `loop_cm` benches at the 15 corners on the schematic in plain ngspice and writes `doc/fc_ota_cm_step.rst` with its plot `doc/fc_ota_cm_step.svg`: the common-mode step's peak and settling times, the implied and the probe's margins, and the sense node's doublet |
+| `make mc` | runs the `op`, `cmrr` and `psrr` benches at tt_27 over 500 mismatch samples and again over CI's 30 through `signoff sim`, and writes `doc/fc_ota_mc.rst` with one histogram a figure (`doc/fc_ota_mc_*.png`) |
 | `make signoff` | builds the views, sizes and writes the OTA netlist, then runs `signoff run` on `signoff/primitives.toml` and `signoff/fc_ota.toml` |
 | `make test` | `make size`, the committed sizing report compared with the one just built, `make netlist`, pytest, `make check`, `signoff run` whole on `signoff/primitives.toml` and on `signoff/fc_ota.toml`, and `signoff/pending` printed last; fails when any of them fails |
 | `make update-views` | copies the built SPICE and LEF views, the OTA's included, into `views/`, where they are committed |
@@ -22,7 +23,7 @@ cuplay is a Python library of parameterised SKY130 layout primitives, drawn with
 
 `make test` needs the sign-off command `signoff` on the PATH, together with the tools it runs (Magic, Netgen, KLayout, ngspice) and the SKY130 kit under `$PDK_ROOT`. The project cannot be signed off without it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, and that list holds every part, bench and fault that is not built or not met yet.
 
-The Python packages are gdstk, NumPy, pydantic, PyYAML, klayout and pytest, all from PyPI. Set `PYTHON` to choose the interpreter that makes the virtual environment (`.ci/run` uses Debian's `/usr/bin/python3`).
+The Python packages are gdstk, NumPy, pydantic, PyYAML, klayout, matplotlib (the mismatch report's histograms) and pytest, all from PyPI. Set `PYTHON` to choose the interpreter that makes the virtual environment (`.ci/run` uses Debian's `/usr/bin/python3`).
 
 ## Devices
 
@@ -182,7 +183,7 @@ The phase-margin estimate counts the folding node only, with an estimated juncti
 
 ## fc_ota
 
-`make netlist` (`cuplay.blocks.fc_ota.netlist`) writes the OTA from the sizes in `build/size/fc_ota.json`. Only kit devices are used, each unit is its own instance, and a sense resistor or divider half is a chain cell of its own (`fc_ota_rsense`, 218 segments of 0.35 by 45.5 um, and `fc_ota_rdiv`, 134 segments; with the bypass in sections, each section is one `fc_ota_rsense`), which keeps each view under 50 KB. The committed copies in `views/spice/` are compared with the built ones by both sign-off runs.
+`make netlist` (`cuplay.blocks.fc_ota.netlist`) writes the OTA from the sizes in `build/size/fc_ota.json`. Only kit devices are used, each unit is its own instance, and a sense resistor or divider half is a chain cell of its own (`fc_ota_rsense`, one section of 109 segments of 0.35 by 45.5 um, two to a sense resistor with the tap SP1 or SN1 between them, and `fc_ota_rdiv`, 134 segments), which keeps each view under 50 KB. The committed copies in `views/spice/` are compared with the built ones by both sign-off runs.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -193,7 +194,7 @@ The phase-margin estimate counts the folding node only, with an estimated juncti
 | CMFB_OUT, CMFB_IN | output, input | the CMFB amplifier's output and the sinks' share input; tie them together |
 | VDD_START | supply | the bias start-up branch's own supply; tie it to VDD |
 
-The tail and the top sources mirror the resistor-free reference (see Sizing procedure). Each sink is a fixed part in strong inversion, mirrored from BIASS, and a share set by the CMFB. The CMFB senses the outputs through the two chains, each bypassed by a 100 fF MiM capacitor (see Common-mode step), compares the sense node with VCM in a 4/4 um NMOS pair and drives the share devices through a 1:4 mirror into a five-unit diode. Each cascode gate comes from one strong-inversion diode fed by the reference, an lvt one on the PMOS side.
+The tail and the top sources mirror the resistor-free reference (see Sizing procedure). Each sink is a fixed part in strong inversion, mirrored from BIASS, and a share set by the CMFB. The CMFB senses the outputs through the two chains, each in two sections bypassed by MiM capacitors of 150 fF (output side) and 100 fF (sense side) (see Common-mode step), compares the sense node with VCM in a 4/4 um NMOS pair and drives the share devices through a 1:4 mirror into a five-unit diode. Each cascode gate comes from one strong-inversion diode fed by the reference, an lvt one on the PMOS side.
 
 Sign-off judges each row of the specification on this schematic until the layout exists (`layout = ""` in `signoff/fc_ota.toml`, so each row is the item `ROW/schematic`). The benches are plain ngspice decks in `benches/`, with 1 pF on each output.
 
@@ -212,36 +213,84 @@ Sign-off judges each row of the specification on this schematic until the layout
 | `fc_ota_psrr.sp` | the same with the 1 Hz source on VDD and VDD_START together, VCM on its own divider | `psrr_db`, the differential output per volt of supply, in dB below unity |
 | `fc_ota_cm_step.sp` | the `op` bench's feedback at level 0 with VCM held at half the supply over the divider, stepped by 10 mV at 1 us, 400 us run; run by `make cm-step` only, and no row judges it | `change_mv`, `peak_ratio` (largest change over the final one), `settle_1_us` and `settle_01_us` (last exit from 1 % and 0.1 % of the final change, from the step), and the sense node's transfer from the outputs' common mode at its phase dip: `phase_min_deg`, `f_min_hz`, `sense_min` |
 
-A dead bias, a loop gain that never crosses unity and an output that never reaches 70 % of its step each print an `Error` line, which voids the run. Where the outputs miss a level of the `op` bench, `vocm_error_mv` is left out and the supply figures are still printed, so a supply row can fail by value. ngspice often failed to step from one level to the next, and its last resort, a 10 us transient, then returned the unsettled sense chains as the solution. Each level is therefore solved afresh from a start near its outputs, with dynamic gmin stepping after 500 iterations and a 2 ms transient as the last resort. Each bench's measurement is tested in `tests/test_fc_ota_benches.py`, `tests/test_fc_ota_noise.py` and `tests/test_fc_ota_rejection.py` on ideal stand-ins whose figures are computed by hand. `tests/cases/fc_ota_standin.spice` has two-pole differential and common-mode loops, an input offset, common-mode and supply terms, a gain window over the input common mode and a tanh output stage. The test runner leaves out the kit's model library (5 s of parsing) where no cell and no deck line uses a kit device.
+A dead bias, a loop gain that never crosses unity and an output that never reaches 70 % of its step each print an `Error` line, which voids the run. Where the outputs miss a level of the `op` bench, `vocm_error_mv` is left out and the supply figures are still printed, so a supply row can fail by value. ngspice often failed to step from one level to the next, and its last resort, a 10 us transient, then returned the unsettled sense chains as the solution. Each level is therefore solved afresh from a start near its outputs and the inner nets (see Bench run time), with dynamic gmin stepping after 100 iterations and a 2 ms transient as the last resort. Each bench's measurement is tested in `tests/test_fc_ota_benches.py`, `tests/test_fc_ota_noise.py` and `tests/test_fc_ota_rejection.py` on ideal stand-ins whose figures are computed by hand. `tests/cases/fc_ota_standin.spice` has two-pole differential and common-mode loops, an input offset, common-mode and supply terms, a gain window over the input common mode and a tanh output stage. The test runner leaves out the kit's model library (5 s of parsing) where no cell and no deck line uses a kit device.
 
-In unity-gain feedback the differential output per volt of an input common-mode or supply signal is the conversion gain over the differential gain, so `cmrr` and `psrr` read the rejection directly. Without mismatch the balanced circuit converts almost nothing (about 1e-13 V/V), so both cap their figure at 160 dB. Because VCM stays on its own divider, the supply figure includes half the common-mode conversion; with VCM held at an ideal 0.9 V the worst of the 30 samples read 72.7 dB instead of 76.4 dB in a scratch run. The `icmr` and `swing` benches solve every point afresh from its own nodeset, because an ngspice dc sweep of this netlist took about 10 s a point against under 2 s. An end beyond the grid is printed at the grid's edge with a note, which is on the safe side of its row. `step_small` takes its margin from its own probes, which agree with `loop_dm` within 0.05 degrees at every corner. Where the 10 mV step overshoots by less than 1 %, the implied margin is only known to be at least 70 degrees and the gap is the amount by which the loop margin falls short of that.
+In unity-gain feedback the differential output per volt of an input common-mode or supply signal is the conversion gain over the differential gain, so `cmrr` and `psrr` read the rejection directly. Without mismatch the balanced circuit converts almost nothing (about 1e-13 V/V), so both cap their figure at 160 dB. Because VCM stays on its own divider, the supply figure includes half the common-mode conversion; with VCM held at an ideal 0.9 V the worst of the 30 samples read 72.7 dB instead of 76.4 dB in a scratch run. The `icmr` and `swing` benches solve every point afresh from its own nodeset, because an ngspice dc sweep of this netlist took about 10 s a point against under 2 s. The stand-ins carry the real cell's inner nets as 1 GOhm resistors to ground, because ngspice refuses a `.nodeset` on a missing net when a bench resets. An end beyond the grid is printed at the grid's edge with a note, which is on the safe side of its row. `step_small` takes its margin from its own probes, which agree with `loop_dm` within 0.05 degrees at every corner. Where the 10 mV step overshoots by less than 1 %, the implied margin is only known to be at least 70 degrees and the gap is the amount by which the loop margin falls short of that.
 
 `make noise` (`cuplay.blocks.fc_ota.noise_report`) groups the noise contributions by schematic device, refers them to the input, ranks them beside the sizing's predicted parts and fails unless the squared contributors add up to the total within 1 %. `make op-table` (`cuplay.blocks.fc_ota.op_table`) reads `mos_op.txt`, which the `op` bench writes at level 0 with ngspice's `show` (naming no device and printing no figure, so the deck still runs on an extracted netlist), sums Id, gm and gds over each device's units and fails on a device or unit missing from it, a stray instance, or units that differ by more than 1 mV in Vds or Veff. One row is compared with a direct ngspice operating point in its test. At tt_27 the predictions are furthest off where the tables do not hold the drawn width: the 0.6 um lvt VBP stack sits 93 mV high, and the 5 um PMOS mirror units have Veff about 30 mV lower and up to 55 % less gds than the 2 um table devices predict.
 
-`signoff run signoff/fc_ota.toml -v` on the commit that moved the sinks into strong inversion gave these figures over the 15 corners (the mismatch rows at tt_27 over 30 samples). The worst figure before it is from the same command on the commit before.
+`signoff run signoff/fc_ota.toml -v` on the commit that split the sense bypass into two sections gave these figures over the 15 corners (the mismatch rows at tt_27 over 30 samples). The worst figure before it is from the same command on the commit that moved the sinks into strong inversion, with one bypass and the benches as they were then.
 
 | Row | Limit | Worst | Range | Worst before |
 |---|---|---|---|---|
-| `idd` | at most 10 uA | 9.66 uA at ff_27 | 7.52 to 9.66 | 9.32 uA |
-| `gain` | at least 60 dB | 62.9 dB at sf_m40 | 62.9 to 64.5 | 63.1 dB |
-| `ugb` | at least 3 MHz | 3.25 MHz at ss_125 | 3.25 to 3.96 | 3.60 MHz |
-| `pm` | at least 60 degrees | 77.3 degrees at sf_m40 | 77.3 to 78.3 | 77.9 degrees |
-| `slew` | at least 2 V/us | 2.19 V/us at ss_m40 | 2.19 to 2.83 | 2.21 V/us |
-| `cmfb_pm` | at least 45 degrees | 60.6 degrees at ff_m40 | 60.6 to 65.0 | 55.8 degrees |
-| `vocm_error` | at most 20 mV | 2.4 mV at sf_125 | 0.07 to 2.4 | 4.0 mV |
-| `vocm_error_mc` | at most 20 mV | 14.6 mV, sample 20 | 1.2 to 14.6 | 13.7 mV |
-| `powerup` | 0.9 to 1.1 | 0.997 at ss_m40 | 0.997 to 1.002 | 1.047 |
+| `idd` | at most 10 uA | 9.66 uA at ff_27 | 7.52 to 9.66 | 9.66 uA |
+| `gain` | at least 60 dB | 62.9 dB at sf_m40 | 62.9 to 64.5 | 62.9 dB |
+| `ugb` | at least 3 MHz | 3.33 MHz at ss_125 | 3.33 to 4.07 | 3.25 MHz |
+| `pm` | at least 60 degrees | 77.2 degrees at sf_m40 | 77.2 to 78.2 | 77.3 degrees |
+| `slew` | at least 2 V/us | 2.26 V/us at ss_m40 | 2.26 to 2.92 | 2.19 V/us |
+| `cmfb_pm` | at least 45 degrees | 95.9 degrees at ff_m40 | 95.9 to 102.0 | 60.6 degrees |
+| `vocm_error` | at most 20 mV | 2.4 mV at sf_125 | 0.07 to 2.4 | 2.4 mV |
+| `vocm_error_mc` | at most 20 mV | 14.7 mV, sample 20 | 1.1 to 14.7 | 14.6 mV |
+| `powerup` | 0.9 to 1.1 | 0.999 to 1.001, nearest a limit 1.001 at sf_m40 | 0.999 to 1.001 | 0.997 at ss_m40 |
 | `startup_off` | at most 50 nA | 0.11 nA at ff_125 | 0.003 to 0.11 | 0.11 nA |
 | `pm_gap` | at most 10 degrees | 0 at every corner | no overshoot of 1 % at any corner | 0 |
-| `noise` (stretch) | at most 50 nV/rtHz | 76.0 nV/rtHz at fs_125, missed | 56.3 to 76.0 (60.4 at tt_27) | 96.8 nV/rtHz |
-| `offset_sigma` (stretch) | at most 2 mV | 1.99 mV, sigma of 30 samples | | 2.51 mV |
-| `swing` (stretch) | at least 2 Vpp | 1.53 Vpp at fs_125, missed | 1.53 to 2.22 | 0.68 Vpp |
-| `cmrr` (stretch) | at least 70 dB | 89.7 dB, sample 2 | 89.7 to 131 | 73.6 dB |
-| `psrr` (stretch) | at least 60 dB | 81.7 dB, sample 2 | 81.7 to 113.7 | 76.4 dB |
-| `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.66 V |
-| `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.26 V |
+| `noise` (stretch) | at most 50 nV/rtHz | 76.0 nV/rtHz at fs_125, missed | 56.3 to 76.0 (60.4 at tt_27) | 76.0 nV/rtHz |
+| `offset_sigma` (stretch) | at most 2 mV | 1.99 mV, sigma of 30 samples | | 1.99 mV |
+| `swing` (stretch) | at least 2 Vpp | 1.53 Vpp at fs_125, missed | 1.53 to 2.22 | 1.53 Vpp |
+| `cmrr` (stretch) | at least 70 dB | 89.7 dB, sample 2 | 89.7 to 131 | 89.7 dB |
+| `psrr` (stretch) | at least 60 dB | 81.7 dB, sample 2 | 81.7 to 113 | 81.7 dB |
+| `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.43 V |
+| `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.16 V |
 
-Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). The run took 10 minutes on 8 cores, as before, and a clean `.ci/run` of the same commit under `taskset -c 0,1` took 33 minutes, 27 of them in the fc_ota spec check.
+Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). Its spec check took 369 s on 6 cores (`taskset -c 2-7`). The whole run took 10 minutes on 8 cores before the benches' start values.
+
+### Bench run time
+
+Every operating point of this netlist (232 MOS units and about 700 resistor segments, whose body resistance depends on their own voltage, 2,800 nodes in all) costs about 14 ms a Newton iteration, and ngspice's direct iteration from its junction start failed at many corners. After 500 iterations it went on to dynamic gmin stepping, so a solve took 600 to 2,000 iterations (10 to 45 s) at sf_125, ss_27, sf_m40 and ss_m40 and in some mismatch samples, against 53 at tt_27. Every analysis solves its own operating point, and a `reset` reparses the deck with the kit's library (0.6 s), so `op`, `icmr` and `swing` paid for it at every point.
+
+Each bench now starts its operating points from `benches/fc_ota_start.inc`, the values of 15 inner nets at tt and -40, 27 or 125 C. The bench reads the circuit's temperature from ngspice (`$temp`), sets it with `alterparam` and resets once before its first analysis. TAIL and VBP are left free, because their spread over the process corners (0.14 V either way at sf and fs) slowed the solve more than no start at all. From this start the first operating point of `op` took 12 to 18 iterations at each of the 15 corners and in three mismatch samples (scratch runs of the sign-off run folders). Each net has a line of its own, because ngspice refuses a `.nodeset` line on a reset once a net on it is missing, and `tests/test_fc_ota_benches.py` checks that every net named is in the schematic. The layout must label these nets, or an extracted run is void.
+
+A close start showed that ngspice's default tolerance (reltol 1e-3) lets Newton stop while a node still moves by up to 0.9 mV at 0.9 V. At tt_27 one start read an output common-mode error of 0.03 mV where the solution is 0.57 mV, and at ss_125 another read 2.28 mV against 2.41 mV. The benches that read an operating point (`op`, `loop_dm`, `loop_cm`, `noise`, `cmrr`, `psrr`, `icmr`, `swing`, and the reference point of `powerup`) therefore solve at reltol 1e-5, where every start we tried agreed within 1 uV. The transients keep the default, which sets their step. Newton iteration gives up after 100 iterations instead of 500. Three transients take longer steps where the reading allows: `powerup` at most 1 us (was 100 ns) with trtol 1 (was 7), `step_large` at most 25 ns (was 10 ns) and `step_small` at most 10 ns (was 5 ns). `powerup` needs the tighter trtol at the plan's low crossing supply: at 1.62 V and ss_m40 the bias starts slowly, and steps of at most 1 us at the default trtol read a ratio of 0.37, 250 ns read 0.87, 100 ns (the old bench) 0.95, and 20 ns 0.98. With trtol 1 it reads 0.973, and at 1.8 V every corner we tried (tt_27, ss_m40, sf_m40, ff_125) is within 3e-4 of a run with steps of 20 ns (scratch runs of the sign-off run folders).
+
+The fc_ota spec check (`signoff run signoff/fc_ota.toml --only spec`) took 2,373 s before the change and 1,024 s after it, a ratio of 0.43. Both runs used the single-bypass netlist and ran at the same time on the same machine, one under `taskset -c 0,1` and one under `taskset -c 2,3`, while a `signoff sim` of 4 jobs ran on the other cores. A 45 s scratch run shared cores 0 and 1 with the first run, which shifts the ratio by at most 0.01. The `step_small` step, the `powerup` trtol and its reference's tolerance came after that measurement. The times of each run, from its run folder:
+
+| Bench | Runs | Before, tt_27 | Before, slowest | Before, all runs | After, tt_27 | After, slowest | After, all runs |
+|---|---|---|---|---|---|---|---|
+| `op` | 45 | 5.4 s | 89.6 s (sample 30) | 590 s | 5.9 s | 7.2 s | 239 s |
+| `loop_dm` | 15 | 4.8 s | 23.9 s (sf_125) | 130 s | 3.9 s | 4.9 s | 60 s |
+| `loop_cm` | 15 | 6.4 s | 36.9 s (ff_125) | 163 s | 4.5 s | 5.3 s | 65 s |
+| `step_large` | 15 | 27.8 s | 47.2 s (sf_m40) | 433 s | 16.6 s | 17.4 s | 209 s |
+| `powerup` | 15 | 52.5 s | 83.0 s (sf_m40) | 743 s | 13.6 s | 22.1 s | 251 s |
+| `step_small` | 15 | 20.8 s | 49.5 s (ff_125) | 397 s | 25.7 s | 28.4 s | 352 s |
+| `icmr` | 15 | 29.1 s | 230.9 s (fs_27) | 816 s | 17.6 s | 50.3 s (sf_m40) | 357 s |
+| `swing` | 15 | 31.6 s | 227.3 s (sf_125) | 822 s | 20.5 s | 21.5 s | 260 s |
+| `noise` | 15 | 3.5 s | 39.0 s (ss_27) | 183 s | 4.3 s | 5.2 s | 54 s |
+| `cmrr` | 30 | | 32.7 s (sample 15) | 192 s | | 4.6 s | 82 s |
+| `psrr` | 30 | | 31.7 s (sample 11) | 196 s | | 3.8 s | 95 s |
+| all | 255 | | | 4,665 s | | | 2,023 s |
+
+With `step_small` at 10 ns its transient takes 475 Newton iterations at tt_27 instead of 817 (scratch runs). The slowest runs left are two points of `icmr` at the upper end at sf_m40 and ss_m40 (565 and 1,953 iterations), where a start for TAIL did not help.
+
+No figure moved by more than its own reading tolerance. The table gives the largest move of each bench's figures over the 15 corners between two `signoff sim` runs of all benches, before and after, on the single-bypass netlist (the mismatch rows over the 30 samples).
+
+| Bench | Figure | tt_27 before / after | Worst corner before / after | Largest move | Reading tolerance |
+|---|---|---|---|---|---|
+| `op` | `idd_ua` | 9.367 / 9.367 | 9.657 / 9.657 (ff_27) | 0.0001 | the default tolerance, 1e-3 of the current |
+| `op` | `vocm_error_mv` | 0.6285 / 0.6285 | 2.445 / 2.445 (sf_125) | 0.0032 (sf_m40) | up to 0.9 mV at the default tolerance, 0.13 mV seen |
+| `op` | `vocm_error_mv`, 30 samples | 14.608 / 14.609 (worst) | | 0.019 (sample 3) | as above |
+| `op` | `vos_mv`, 30 samples | sigma 1.9876 / 1.9869 | | 0.0034 (sample 3) | as above |
+| `loop_dm` | `gain_db`, `pm_deg`, `ugb_mhz` | 64.33, 77.92, 3.912 / same | 62.89 (sf_m40), 77.32 (sf_m40), 3.248 (ss_125) / same | 0.0001 dB, 0.0006 degrees, 3e-5 MHz | interpolation on 50 points a decade |
+| `loop_cm` | `pm_deg`, `ugb_khz` | 61.14, 793.4 / 61.14, 793.4 | 60.63, 766.8 / 60.63, 766.6 (ff_m40) | 0.0035 degrees, 0.17 kHz | as above |
+| `step_large` | `sr_vus` | 2.747 / 2.749 | 2.192 / 2.190 (ss_m40) | 0.0062 (fs_m40) | crossings interpolated between steps of 10 to 25 ns, 0.3 % |
+| `powerup` | `idd_ratio` | 1.0001 / 1.0004 | 0.9972 / 1.0014 (ss_m40) | 0.0042 (ss_m40) | 0.003: a run with steps of 20 ns at reltol 1e-4 read 1.0001 at ss_m40; with trtol 1 the bench reads 0.9996 there |
+| `step_small` | `pm_deg`, `settle_us` | 77.91, 0.1562 / same | | 0.016 degrees (ff_27), 0.11 ns | 20 points a decade for the margin, a time step of 5 to 10 ns for the settling |
+| `icmr` | `low_v`, `high_v` | 0.0504, 1.430 / same | 0.431 (fs_125), 1.162 (sf_m40) / same | 0.06 mV | 50 mV after three halvings, interpolated in dB |
+| `swing` | `vpp_diff` | 1.866 / 1.866 | 1.527 / 1.526 (fs_125) | 0.02 mV | as above |
+| `noise` | `vn_100k_nv` | 60.42 / 60.42 | 75.95 / 75.95 (fs_125) | 0.0012 | the operating point's |
+| `cmrr` | `cmrr_db`, 30 samples | 89.70 / 89.66 (worst) | | 3.4 dB at 117 dB (sample 30) | 6e-7 V/V of conversion at the default tolerance |
+| `psrr` | `psrr_db`, 30 samples | 81.70 / 81.72 (worst) | | 0.57 dB at 113 dB (sample 29) | as above |
+
+The large moves in `cmrr` and `psrr` are at rejections far above their rows, where a conversion of about 1e-6 V/V is at the limit of what a solution at the default tolerance holds. At their worst samples the moves are 0.04 and 0.02 dB. `powerup` moved more than the others because the old 100 ns steps read 0.003 low at ss_m40. At 1 us and the default trtol the reading was 0.0013 above the fine run there, and with trtol 1 it is 0.0003 below it.
 
 ### Noise, offset and swing
 
@@ -281,33 +330,54 @@ The reference has a second solution with no current, which the start-up branch r
 
 The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in the generator, and sign-off's faults check must see `idd` fail. In the run above the patched schematic drew 9.73 uA to 12.59 uA (ff_27), so the row fails by value at 13 of the 15 corners. The sizing report predicts 9.11 to 11.99 uA for the same patch.
 
+### Mismatch samples
+
+`make mc` (`cuplay.blocks.fc_ota.mc_report`) runs the benches of the rows with samples (`op`, `cmrr`, `psrr`) at tt_27 over 500 mismatch samples through `signoff sim`, and again over CI's 30, and writes `doc/fc_ota_mc.rst` with one histogram a figure. Each figure is held to its mismatch row, or to its corner row where it has none, in every sample. A figure that a bench withholds, or a sample whose run is voided, counts as outside and as the worst. The report also compares the first 30 of the 500 with the run of 30, which draws the same seeds. It runs outside CI. Its tests in `tests/test_fc_ota_mc.py` take a small table by hand (sigma and yield), pick the worst in both orders for a max row, a min row and the signed offset, put a sample just past and one on a limit, and fail on missing, repeated, garbled or non-finite figures, a missing sample or seed, a log or `values.csv` that disagrees, and a sign-off exit other than 0 or 1. Sign-off's sigma is the sample standard deviation (n - 1), which a stored three-sample run reproduces.
+
+`make mc` on this commit (23.3 minutes for the 500 on 4 cores, one ngspice thread a run):
+
+| Figure | Row | Limit | Mean | Sigma | Worst (sample = seed) | Yield |
+|---|---|---|---|---|---|---|
+| `idd_ua` | `idd` (corner row) | at most 10 uA | 9.398 uA | 0.509 uA | 11.01 uA (450) | 436 of 500 (87.2 %), missed |
+| `vocm_error_mv` | `vocm_error_mc` | at most 20 mV | 5.21 mV | 3.67 mV | 19.03 mV (110) | 500 of 500 |
+| `startup_na` | `startup_off` (corner row) | at most 50 nA | 0.0031 nA | 2.2e-6 nA | 0.0031 nA (228) | 500 of 500 |
+| `vos_mv` | `offset_sigma` (stretch) | sigma at most 2 mV | -0.017 mV | 1.846 mV | 5.10 mV (232) | sigma met |
+| `cmrr_db` | `cmrr` (stretch) | at least 70 dB | 103.5 dB | 9.4 dB | 87.0 dB (252) | 500 of 500 |
+| `psrr_db` | `psrr` (stretch) | at least 60 dB | 95.6 dB | 10.0 dB | 81.0 dB (339) | 500 of 500 |
+
+The first 30 samples agree with the run of 30 in every seed and figure. The 30 read a sigma of 1.987 mV for the offset against 1.846 mV over the 500, and 3.70 against 3.67 mV for the common-mode error, and their worst values (14.66 mV and 10.66 uA) lie below the 500's.
+
+The supply current is the miss. Without mismatch it is 9.37 uA at tt_27 and at most 9.66 uA at ff_27, but mismatch spreads it by 5.4 % (one sigma), so 64 of the 500 samples draw more than 10 uA. Which devices set that spread is not analysed yet. No row judges the supply over mismatch, so sign-off passes it, and it stands on the pending list as `cuplay:miss:mismatch_idd`. The common-mode error's worst sample is 1 mV inside its limit.
+
 ### Common-mode step
 
 `make cm-step` (`cuplay.blocks.fc_ota.cm_step`) runs the `cm_step` bench and the `loop_cm` probe at the 15 corners in plain ngspice (about 5 minutes on 6 cores) and writes `doc/fc_ota_cm_step.rst` with the plot of the step at tt_27 and at the slowest corner. No row judges the step, so it runs outside CI. Its reading is tested in `tests/test_fc_ota_cm_step.py` on `tests/cases/fc_ota_cm_standin.spice`, an ideal common-mode loop with a planted sense network, against hand figures: a two-pole loop at damping 0.5 (16.3 % overshoot, settling times from the analytic response, implied margin beside the probe's), a doublet of 30 us with a 50 % tail (peak 1.5, settling 30 us times ln 50 and ln 500, pole and zero from the phase dip within 4 %), a tail that does not settle inside the run and one just inside and just past the bench's last-third rule (each an `Error` line), a loop that does not follow VCM, and missing or garbled logs and waveforms. The pole and zero come from the dip as one doublet: r - 1/r is twice the tangent of the dip's depth, and the pole and zero lie at the dip's frequency over and times r.
 
-Each sense chain (218 segments, 73 MOhm, 0.32 pF of its own to the substrate) has one 100 fF bypass. A 10 mV step of VCM moves the outputs' common mode to 2.31 times its final change at tt_27, within 1 % after 35.5 us and 0.1 % after 53.7 us, and the slowest corner (ss_125) is within 0.1 % after 54.2 us (`make cm-step` on this commit). The loop probe reads 60.6 to 65.0 degrees. The cause is the sense network, not the loop. An ac run of the sense node over the outputs' common mode at tt_27 (a scratch deck of the bench's circuit, not committed) reads 1 at DC, 0.33 at 40 kHz and 0.73 at 1 MHz. At 1 MHz the bypass holds SENSE against the CMFB gate and the chains' last segments, about 74 fF. In the tens of kHz each chain's distributed capacitance draws a current that cancels part of the bypass's, and the loop, fast beside that, holds SENSE at VCM, so the outputs follow VCM over that transfer: a jump to about twice the change, then a decay at the chains' own pace. As one doublet with the same phase dip (-31.9 degrees at 12.6 kHz) the pole is at 7.41 kHz and the zero at 24.17 kHz.
+Each sense chain (218 segments, 73 MOhm, 0.32 pF of its own to the substrate) is split at its middle into two sections, bridged by 150 fF on the output side and 100 fF on the sense side. A 10 mV step of VCM moves the outputs' common mode to 3.66 times its final change at tt_27, within 1 % after 19.7 us and 0.1 % after 27.9 us, and the slowest corner (sf_m40) is within 0.1 % after 28.3 us (`make cm-step` on this commit). The loop probe reads 95.9 to 102.0 degrees. As one doublet the pole is at 9.45 kHz and the zero at 47.65 kHz.
+
+Until this commit each chain had one 100 fF bypass. Its step went to 2.31 times the final change at tt_27 and took 35.5 us to 1 % and 53.7 us to 0.1 %, 54.2 us at ss_125, with the probe at 60.6 to 65.0 degrees (`make cm-step` on the commit before). The cause was the sense network, not the loop. An ac run of the sense node over the outputs' common mode at tt_27 (a scratch deck of the bench's circuit, not committed) read 1 at DC, 0.33 at 40 kHz and 0.73 at 1 MHz. At 1 MHz the bypass holds SENSE against the CMFB gate and the chains' last segments, about 74 fF. In the tens of kHz each chain's distributed capacitance draws a current that cancels part of the bypass's, and the loop, fast beside that, holds SENSE at VCM, so the outputs follow VCM over that transfer: a jump to about twice the change, then a decay at the chains' own pace. As one doublet with the same phase dip (-31.9 degrees at 12.6 kHz) the pole was at 7.41 kHz and the zero at 24.17 kHz.
 
 The tail is the chain's own R C (73 MOhm by 0.32 pF, 23 us). A larger bypass makes the jump smaller but the decay longer, and a smaller one the reverse, with less loop gain at high frequency. Splitting each chain into sections, each bridged by its own capacitor, drives the middle of the chain from the output and shortens the decay. The attempts, first on the sense network alone under an ideal loop of 1.6 MHz with a 2.5 MHz pole (scratch runs, not committed), then on the whole schematic at tt_27 with the bench:
 
 | Bypass per chain, output side first | Peak | 1 % (us) | 0.1 % (us) | Probe margin, loop gain crossing | Run |
 |---|---|---|---|---|---|
-| 100 fF across the chain (kept) | 2.31 | 35.5 | 53.7 | 61.1 degrees | schematic |
+| 100 fF across the chain (before) | 2.31 | 35.5 | 53.7 | 61.1 degrees | schematic |
 | 200 fF across the chain | 1.84 | 49.9 | 70.1 | | network |
 | 400 fF across the chain | 1.44 | 103.0 | 160.0 | | network |
 | 100 fF across, 150 fF from the output to the middle | 2.11 | 36.4 | 45.3 | | network |
 | 200 and 200 fF, two sections | 3.06 | 22.7 | 49.1 | | network |
 | 100 and 100 fF | 5.22 | 21.3 | 30.1 | | network |
 | 200 and 100 fF | 3.24 | 25.8 | 40.5 | 89.8 degrees, 515 kHz | schematic |
-| 150 and 100 fF | 3.66 | 19.7 | 27.9 | 96.9 degrees, 436 kHz | schematic |
+| 150 and 100 fF (adopted) | 3.66 | 19.7 | 27.9 | 96.9 degrees, 436 kHz | schematic |
 | 200, 100 and 100 fF, three sections | 5.23 | 17.3 | 21.5 | 71.0 degrees, 153 kHz | schematic |
 
-The network alone read 34.2 and 52.1 us for the single 100 fF bypass, against 35.5 and 53.7 on the schematic. Two sections of 150 and 100 fF (`bypass_ff: [150, 100]` in `specs/fc_ota.yaml`, which the sizing, the netlist and the reports take) halve both settling times at every corner. On a working tree with them (not committed), `make cm-step` gave 19.7 and 27.9 us at tt_27, and 20.1 and 28.3 us at the slowest corner, sf_m40, with a peak of 3.61 to 3.68. As one doublet the pole is at 9.45 kHz and the zero at 47.65 kHz. On the same tree `signoff run signoff/fc_ota.toml -v` met every binding row at all 15 corners:
+The network alone read 34.2 and 52.1 us for the single 100 fF bypass, against 35.5 and 53.7 on the schematic. Two sections of 150 and 100 fF (`bypass_ff: [150, 100]` in `specs/fc_ota.yaml`, which the sizing, the netlist and the reports take) halve both settling times at every corner. Against the single bypass, `signoff run signoff/fc_ota.toml -v` on this commit gives:
 
 - The ladder in series loads each output with 60 fF instead of 100, so the UGB rose from 3.25 to 3.33 MHz and the slew rate from 2.19 to 2.26 V/us at their worst corners. The gain is unchanged, because the chains keep their 218 segments.
 - The loop's gain at high frequency falls with the ladder's (the sense node over the outputs' common mode at 1 MHz, 0.73 and 0.50, scratch ac runs at tt_27). The common-mode loop therefore crosses lower (248 kHz at ss_125 and 421 kHz at ff_m40, against 612 and 767 kHz), and its margin rises from 60.6 to 65.0 degrees to 95.9 to 102.0.
-- `powerup` read 0.997 at ss_m40, as now.
+- `powerup` reads 0.999 to 1.001, against 0.997 to 1.002 before (the bench's own step changed too, see Bench run time).
 - MiM area: two capacitors of 75 um2 and two of 50 um2 instead of two of 50 um2.
 
-The design keeps the single bypass for now, because of what the sections cost the benches, not the circuit. With the taps' capacitors, ngspice's direct Newton iteration fails at most operating points of the `swing` bench at some corners, and gmin stepping then finds them. On the schematic at ss_27 and fs_27 one run took 526 and 441 s against 78 and 53 s (scratch runs, four at a time on 8 cores), with the figures the same to the digit. With ideal capacitors in place of the MiM cells both runs were still unfinished after 7 minutes. In a dc solve a capacitor changes only the matrix's structure, so this is the solver's pivot order. With the chains listed before the capacitors, as `make netlist` writes them, the two runs took 291 and 145 s. Even so, the sign-off run took 16 minutes on 8 cores against 10, and a clean `.ci/run` under `taskset -c 0,1` was still in the fc_ota spec check (at `icmr` sf_125) after 60 minutes, over CI's hour, and was stopped there. The sections wait for a sturdier solve of the `swing` and `icmr` points (the bench cost work). Three sections would settle faster still (21.5 us to 0.1 %), but they leave the loop crossing at 122 to 153 kHz and the peak at 5.2. Whichever is chosen, the tail left is the chains' R C, and a shorter one needs fewer segments, which the gain row does not allow (see Sizing procedure).
+The sections waited one commit for the benches. With the taps' capacitors, ngspice's direct Newton iteration failed at most operating points of the `swing` bench at some corners, and gmin stepping then found them: at ss_27 and fs_27 one run took 526 and 441 s against 78 and 53 s with the single bypass (scratch runs, four at a time on 8 cores), with the figures the same to the digit, and a clean `.ci/run` under `taskset -c 0,1` ran past CI's hour. With every operating point started from the inner nets' values (see Bench run time), `signoff sim signoff/fc_ota.toml swing icmr op --schematic --samples 0` with the sections at ss_27, fs_27, sf_125 and tt_27 took 16 to 28 s a run of `swing` and 17 to 19 s of `icmr`, four at a time on 8 cores. Three sections would settle faster still (21.5 us to 0.1 %), but they leave the loop crossing at 122 to 153 kHz and the peak at 5.2. Whichever is chosen, the tail left is the chains' R C, and a shorter one needs fewer segments, which the gain row does not allow (see Sizing procedure).
 
-At the plan's low crossing supply, `signoff sim signoff/fc_ota.toml powerup step_large --schematic --samples 0 --at vdd=1.62` at the 15 corners gives at ss_m40, the worst corner of both, a `powerup` ratio of 0.948 and a slew rate of 2.114 V/us (0.949 and 2.183 V/us with two sections), so both hold. The review's 1.119 and 1.989 V/us were from the design with the sinks in weak inversion. At that corner the outputs' common mode is within 2 mV of its 0.81 V at the reading, so the ratio's 5 % shortfall is the bias still rising at -40 C, not the sense chains.
+At the plan's low crossing supply, `signoff sim signoff/fc_ota.toml powerup step_large --schematic --samples 0 --at vdd=1.62` at the 15 corners on this commit gives at ss_m40, the worst corner of both, a `powerup` ratio of 0.973 and a slew rate of 2.184 V/us, so both hold. With one bypass and the old `powerup` steps the same command read 0.948 and 2.114 V/us, and the review's 1.119 and 1.989 V/us were from the design with the sinks in weak inversion. At that corner the outputs' common mode is within 2 mV of its 0.81 V at the reading, so the ratio's shortfall is the bias still rising at -40 C, not the sense chains.
