@@ -246,11 +246,11 @@ Two stretch rows still miss, noise at every corner and swing at the ten corners 
 
 ### Bench run time
 
-Every operating point of this netlist (232 MOS units and about 700 resistor segments, whose body resistance depends on their own voltage, 2,800 nodes in all) costs about 14 ms a Newton iteration, and ngspice's direct iteration from its junction start failed at many corners. After 500 iterations it went on to dynamic gmin stepping, so a solve took 600 to 2,000 iterations (10 to 45 s) at sf_125, ss_27, sf_m40 and ss_m40 and in some mismatch samples, against 53 at tt_27. Every analysis solves its own operating point, and a `reset` reparses the deck with the kit's library (0.6 s), so `op`, `icmr` and `swing` paid for it at every point.
+Every operating point of this netlist (232 MOS units and about 700 resistor segments, whose body resistance depends on their own voltage, 2,800 nodes in all) costs about 14 ms a Newton iteration, and ngspice's direct iteration from its junction start failed at many corners. After 500 iterations it went on to dynamic gmin stepping, so a solve took 600 to 2,000 iterations (10 to 45 s) at sf_125, ss_27, sf_m40 and ss_m40 and in some mismatch samples, against 53 at tt_27 (scratch runs of the op bench's run folders with ngspice's iteration count). Every analysis solves its own operating point, and a `reset` reparses the deck with the kit's library (0.6 s), so `op`, `icmr` and `swing` paid for it at every point.
 
 Each bench now starts its operating points from `benches/fc_ota_start.inc`, the values of 15 inner nets at tt and -40, 27 or 125 C. The bench reads the circuit's temperature from ngspice (`$temp`), sets it with `alterparam` and resets once before its first analysis. TAIL and VBP are left free, because their spread over the process corners (0.14 V either way at sf and fs) slowed the solve more than no start at all. From this start the first operating point of `op` took 12 to 18 iterations at each of the 15 corners and in three mismatch samples (scratch runs of the sign-off run folders). Each net has a line of its own, because ngspice refuses a `.nodeset` line on a reset once a net on it is missing, and `tests/test_fc_ota_benches.py` checks that every net named is in the schematic. The layout must label these nets, or an extracted run is void.
 
-A close start showed that ngspice's default tolerance (reltol 1e-3) lets Newton stop while a node still moves by up to 0.9 mV at 0.9 V. At tt_27 one start read an output common-mode error of 0.03 mV where the solution is 0.57 mV, and at ss_125 another read 2.28 mV against 2.41 mV. The benches that read an operating point (`op`, `loop_dm`, `loop_cm`, `noise`, `cmrr`, `psrr`, `icmr`, `swing`, and the reference point of `powerup`) therefore solve at reltol 1e-5, where every start we tried agreed within 1 uV. The transients keep the default, which sets their step. Newton iteration gives up after 100 iterations instead of 500. Three transients take longer steps where the reading allows: `powerup` at most 1 us (was 100 ns) with trtol 1 (was 7), `step_large` at most 25 ns (was 10 ns) and `step_small` at most 10 ns (was 5 ns). `powerup` needs the tighter trtol at the plan's low crossing supply: at 1.62 V and ss_m40 the bias starts slowly, and steps of at most 1 us at the default trtol read a ratio of 0.37, 250 ns read 0.87, 100 ns (the old bench) 0.95, and 20 ns 0.98. With trtol 1 it reads 0.973, and at 1.8 V every corner we tried (tt_27, ss_m40, sf_m40, ff_125) is within 3e-4 of a run with steps of 20 ns (scratch runs of the sign-off run folders).
+A close start showed that ngspice's default tolerance (reltol 1e-3) lets Newton stop while a node still moves by up to 0.9 mV at 0.9 V. At tt_27 one start read an output common-mode error of 0.03 mV where the solution is 0.57 mV, and at ss_125 another read 2.28 mV against 2.41 mV (scratch runs of the op bench's first operating point, the solution taken at reltol 1e-6). The benches that read an operating point (`op`, `loop_dm`, `loop_cm`, `noise`, `cmrr`, `psrr`, `icmr`, `swing`, and the reference point of `powerup`) therefore solve at reltol 1e-5, where every start we tried agreed within 1 uV. The transients keep the default, which sets their step. Newton iteration gives up after 100 iterations instead of 500. Three transients take longer steps where the reading allows: `powerup` at most 1 us (was 100 ns) with trtol 1 (was 7), `step_large` at most 25 ns (was 10 ns) and `step_small` at most 10 ns (was 5 ns). `powerup` needs the tighter trtol at the plan's low crossing supply: at 1.62 V and ss_m40 the bias starts slowly, and steps of at most 1 us at the default trtol read a ratio of 0.37, 250 ns read 0.87, 100 ns (the old bench) 0.95, and 20 ns 0.98. With trtol 1 it reads 0.973, and at 1.8 V every corner we tried (tt_27, ss_m40, sf_m40, ff_125) is within 3e-4 of a run with steps of 20 ns (scratch runs of the sign-off run folders).
 
 The fc_ota spec check (`signoff run signoff/fc_ota.toml --only spec`) took 2,373 s before the change and 1,024 s after it, a ratio of 0.43. Both runs used the single-bypass netlist and ran at the same time on the same machine, one under `taskset -c 0,1` and one under `taskset -c 2,3`, while a `signoff sim` of 4 jobs ran on the other cores. A 45 s scratch run shared cores 0 and 1 with the first run, which shifts the ratio by at most 0.01. The `step_small` step, the `powerup` trtol and its reference's tolerance came after that measurement. The times of each run, from its run folder:
 
