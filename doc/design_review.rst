@@ -492,3 +492,10 @@ bench or row.
        ``signoff run signoff/fc_ota.toml -v`` with ``bypass_ff: [150, 100]``
        in the design inputs: ``cmfb_pm`` 95.9 to 102.0 degrees.
      - Covered
+   * - 26
+     - A 1 ms supply ramp leaves the bias nearly off up to 1 ms longer at
+       -40 C and 27 C; the start-up branch misses it.
+     - minor
+     - None; power-up claimed for 10 us ramps.
+     - Scratch runs
+     - Not fixed

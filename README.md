@@ -155,7 +155,9 @@ Each point stores ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, Vth and Vdsat, and the 
 
 `make size` (`cuplay.blocks.fc_ota.sizing`) reads `specs/fc_ota.yaml` (supply, load, VCM, load parts and design margins) and the limits from the locked file. The YAML holds no limit, and a key named like a row or figure of the specification is refused. It writes `build/size/fc_ota.json` (sizes, every device with its nets, the budget and the operating points at every corner) and the report `doc/fc_ota_sizing.rst`, which `make update-sizing` copies and `make test` compares with the committed copy.
 
-The tail mirrors a resistor-free self-biased reference of the self-cascode kind. A PMOS self-cascode (REF1 in triode, REF2 diode-connected) takes the source-gate difference of a 1:8 PMOS pair (REF4, REF3) across its triode device, and an NMOS 1:1 mirror closes the loop, so each branch carries about 0.14 to 0.17 uA. Its current is a loop solution, so it is never read from the tables: at each corner the sized reference, with the tail and a replica of the pair on it, is run in ngspice from a 10 us supply ramp and read 50 us later, and then solved as an operating point. The start-up's sense device (STARTUP2) is gated from REFA with its source on BIASN, so it conducts only while REFA sits high and BIASN low, which is the off state. Its pull-up (STARTUP1) is a small copy from BIASP that holds the injector (STARTUP3) off once the loop runs.
+The tail mirrors a resistor-free self-biased reference of the self-cascode kind. A PMOS self-cascode (REF1 in triode, REF2 diode-connected) takes the source-gate difference of a 1:8 PMOS pair (REF4, REF3) across its triode device, and an NMOS 1:1 mirror closes the loop, so each branch carries about 0.14 to 0.17 uA. Its current is a loop solution, so it is never read from the tables: at each corner the sized reference, with the tail and a replica of the pair on it, is run in ngspice from a 10 us supply ramp and read 50 us later, and then solved as an operating point. The start-up's sense device (STARTUP2) is gated from REFA with its source on BIASN, so it conducts while REFA sits high and BIASN low, which is the off state after a fast supply ramp. Its pull-up (STARTUP1) is a small copy from BIASP that holds the injector (STARTUP3) off once the loop runs.
+
+Power-up is judged on a 10 us supply ramp only, and a 1 ms ramp fails it at the five -40 C and five 27 C corners. The block ends that ramp nearly off, with BIASN at 0.38 to 0.44 V and REFA at 0.78 to 0.88 V, so the sense device is off at -40 C (START within 25 mV of VDD) and only partly on at 27 C (START at 0.98 to 1.25 V). 50 us after the ramp the supply current is 0.4 % of the operating point's at -40 C and 1 to 10 % at 27 C, with the outputs' common mode 0.36 to 1.17 V. The bias then starts on its own, later: within 0.2 ms of the ramp's end at tt_27, and 0.5 to 1 ms after it at ss_m40, tt_m40, ff_m40 and sf_m40. The 125 C corners read 1.000. These are scratch runs (not committed) of the `powerup` decks that sign-off assembled at the 15 corners, with both ramps lengthened to 1 ms and the transient to 1.05 ms, and to 3 ms at the five corners named.
 
 The procedure sizes the NMOS cascodes at gm/ID 20 and the lvt PMOS cascodes at gm/ID 15 at tt and 27 C. The input pair's area comes from the offset row: the pair may take 85 % of its variance, and the kit's threshold mismatch coefficient for `pfet_01v8_lvt` (10.89 mV um, read from the kit's `models_global.spice`) then asks for 69.8 um2 a side, 12 fingers of 6 by 1 um. The tail count is the smallest that puts the tail over the slew and bandwidth floors at every corner, and the sense chains are the fewest segments that hold the gain margin at every corner.
 
@@ -204,7 +206,7 @@ Sign-off judges each row of the specification on this schematic until the layout
 | `fc_ota_loop_dm.sp` | Tian probe on both feedback paths driven in antiphase, differential unity-gain feedback | `gain_db` at 0.1 Hz, `ugb_mhz`, `pm_deg` |
 | `fc_ota_loop_cm.sp` | Tian probe between CMFB_OUT and CMFB_IN | `gain_db`, `ugb_khz`, `pm_deg` |
 | `fc_ota_step_large.sp` | differential output stepped from -0.5 to +0.5 V and back in unity gain | `sr_vus`, the slower of the two 30 % to 70 % slopes |
-| `fc_ota_powerup.sp` | both supplies ramped from 0 in 10 us, read 50 us later, with gear integration | `idd_ratio` against the operating point, `out_cm_v` at the reading |
+| `fc_ota_powerup.sp` | both supplies ramped from 0 in 10 us, read 50 us later, with gear integration; a 1 ms ramp fails (see Sizing procedure) | `idd_ratio` against the operating point, `out_cm_v` at the reading |
 | `fc_ota_step_small.sp` | Tian probes at the outputs in differential unity-gain feedback, then a 10 mV and a 0.1 V differential step | `pm_deg`, `overshoot_small_pct` (10 mV), `overshoot_pct` and `settle_us` (0.1 V, to 1 %); `benches/post/pm_gap.py` adds `pm_gap_deg` and the implied margins |
 | `fc_ota_icmr.sp` | inverting unity gain through equal 10 GOhm input and feedback resistors, the source's common mode moved over a grid and then halved at each end | `low_v`, `high_v` at the pair's own common mode, where the gain at 1 Hz is 3 dB below its value with the source at 0.9 V |
 | `fc_ota_swing.sp` | the `op` bench's feedback with the level moved over a grid and then halved at each end | `vpp_diff`, `vod_low_v`, `vod_high_v`, where the gain at 1 Hz is 3 dB below its peak |
@@ -241,6 +243,14 @@ In unity-gain feedback the differential output per volt of an input common-mode 
 | `psrr` (stretch) | at least 60 dB | 81.7 dB, sample 2 | 81.7 to 113 | 81.7 dB |
 | `icmr_low` (stretch) | at most 0.8 V | 0.43 V at fs_125 | 0.05 to 0.43 | 0.43 V |
 | `icmr_high` (stretch) | at least 1.0 V | 1.16 V at sf_m40 | 1.16 to 1.73 | 1.16 V |
+
+The lock's three mismatch rows at 3 sigma came after that run. The same command on the commit that copied them, with the design unchanged, misses all three, and each is on the pending list. Every other row read as in the table. The mean and sigma are from the 30 samples' run logs, which give sign-off's figure to the last digit.
+
+| Row | Limit | Figure (mean and 3 sigma) | Corner | Mean | Sigma | Samples past the limit |
+|---|---|---|---|---|---|---|
+| `idd_mc` | at most 10 uA | 11.61 uA, missed | ff_27 | 9.82 uA | 0.60 uA (6.1 %) | 11 of 30 |
+| `ugb_mc` | at least 3 MHz | 2.82 MHz, missed | ss_125 | 3.39 MHz | 0.19 MHz (5.6 %) | 0 of 30 |
+| `slew_mc` | at least 2 V/us | 1.77 V/us, missed | ss_m40 | 2.30 V/us | 0.18 V/us (7.7 %) | 2 of 30 |
 
 Two stretch rows still miss, noise at every corner and swing at the ten corners at 27 and 125 C, and both are on the pending list. The offset row is met by 0.01 mV in its 30 samples, and `make offset` predicts 1.96 mV (see below). Its spec check took 369 s on 6 cores (`taskset -c 2-7`). The whole run took 10 minutes on 8 cores before the benches' start values.
 
@@ -326,7 +336,7 @@ The attempts were scratch runs of the benches at the 15 corners (not committed),
 
 The next attempt at noise would have to lower the sinks' thermal noise or raise gm1. A smaller gm/ID in the sinks costs the swing at 125 C, where it is already short, and a larger tail costs the supply row, which has 0.34 uA left. Tops below half the tail would raise gm1 at the same slew rate, but the common-mode loop would then fight the slewing edge, since the two outputs slew at different rates. Neither is likely to bring 76 nV/rtHz to 50 at 125 C, where the pair and the top sources alone give 43.7 (fs_125). The swing at 125 C would need cascodes that need less than a few thermal voltages, which a weak-inversion cascode cannot give.
 
-The reference has a second solution with no current, which the start-up branch removes. Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us was therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias. With the sinks in strong inversion and shorter sense chains the row reads 0.997 to 1.002, with the common mode at 0.898 to 0.904 V at the reading. These two checks were not repeated on the new design.
+The reference has a second solution with no current, which the start-up branch removes after a 10 us supply ramp but not by the end of a 1 ms one (see Sizing procedure). Two scratch checks (not committed), on the decks that sign-off assembled for the `op` and `powerup` benches at each corner, show a single operating point at every corner. The `op` deck at level 0 was solved from a start in the off state (BIASP and REFA at VDD, BIASN at 0) and from one far above it (BIASP at 0.2 V, BIASN at 1.2 V), and the two supply currents agreed within 0.006 % at all 15 corners. The `powerup` deck read 600 us after the ramp instead of 60 us gave a ratio of 0.99998 to 1.00000, with the outputs' common mode at 0.896 to 0.897 V. The `powerup` row's 1.012 to 1.047 at 60 us was therefore the common mode still settling through the sense chains (0.72 to 0.88 V at that time), not the bias. With the sinks in strong inversion and shorter sense chains the row reads 0.997 to 1.002, with the common mode at 0.898 to 0.904 V at the reading. These two checks were not repeated on the new design.
 
 The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in the generator, and sign-off's faults check must see `idd` fail. In the run above the patched schematic drew 9.73 uA to 12.59 uA (ff_27), so the row fails by value at 13 of the 15 corners. The sizing report predicts 9.11 to 11.99 uA for the same patch.
 
@@ -347,7 +357,7 @@ The fault `tail_widened` (`tests/faults/tail_widened.patch`) triples the tail in
 
 The first 30 samples agree with the run of 30 in every seed and figure. The 30 read a sigma of 1.987 mV for the offset against 1.846 mV over the 500, and 3.70 against 3.67 mV for the common-mode error, and their worst values (14.66 mV and 10.66 uA) lie below the 500's.
 
-The supply current is the miss. Without mismatch it is 9.37 uA at tt_27 and at most 9.66 uA at ff_27, but mismatch spreads it by 5.4 % (one sigma), so 64 of the 500 samples draw more than 10 uA. Which devices set that spread is not analysed yet. No row judges the supply over mismatch, so sign-off passes it, and it stands on the pending list as `cuplay:miss:mismatch_idd`. The common-mode error's worst sample is 1 mV inside its limit.
+The supply current is the miss. Without mismatch it is 9.37 uA at tt_27 and at most 9.66 uA at ff_27, but mismatch spreads it by 5.4 % (one sigma), so 64 of the 500 samples draw more than 10 uA. Which devices set that spread is not analysed yet. It stands on the pending list as `cuplay:miss:mismatch_idd`, and the locked row `idd_mc` now judges it at ff_27 (see fc_ota). The common-mode error's worst sample is 1 mV inside its limit.
 
 ### Common-mode step
 
