@@ -493,8 +493,8 @@ bench or row.
        in the design inputs: ``cmfb_pm`` 95.9 to 102.0 degrees.
      - Covered
    * - 26
-     - A 1 ms supply ramp leaves the bias nearly off up to 1 ms longer at
-       -40 C and 27 C; the start-up branch misses it.
+     - A 1 ms supply ramp leaves the bias nearly off 50 us after it at
+       -40 C and 27 C; the bias starts on its own, later.
      - minor
      - None; power-up claimed for 10 us ramps.
      - Scratch runs
